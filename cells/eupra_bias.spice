@@ -1,0 +1,29 @@
+* eupra bias mirrors and common-mode reference
+.subckt eupra_bias ibias vcm ib_vi ib_ota ib_cmfb ib_dac vdd vss
+
+* input stack
+* vgs under the nfet vt, so the stack needs no second bias
+xcasc ibias ibias stack vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xdiode stack ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* 20 uA sinks
+xcascvi ib_vi ibias svi vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmirrorvi svi ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcascota ib_ota ibias sota vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmirrorota sota ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcasccmfb ib_cmfb ibias scmfb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmirrorcmfb scmfb ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcascdac ib_dac ibias sdac vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmirrordac sdac ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* vcm at vdd/4
+xrtop3 vdd div3 vss sky130_fd_pr__res_high_po w=0.5 l=142
+xrtop2 div3 div2 vss sky130_fd_pr__res_high_po w=0.5 l=142
+xrtop1 div2 vcm vss sky130_fd_pr__res_high_po w=0.5 l=142
+xrbottom vcm vss vss sky130_fd_pr__res_high_po w=0.5 l=142
+xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* wire loads
+cw_gate ibias vss 40f
+cw_vcm vcm vss 20f
+.ends eupra_bias

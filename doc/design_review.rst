@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the
+plan. Each finding below was worked as a concrete case. The table keeps the failing case, its
+severity, the fix taken, and the test or signoff run that covers it. Rows, benches and figures
+are those of the signoff configuration (signoff/eupra.toml and its locked limits).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With the lo running the ota sees Z_bb = 2 R_on + (8/pi^2) TCR_mix. At a TCR of 2.3 times
+       the mixer resistance Z_bb was 80 to 180 ohm, the ota noise gain 14 to 30, and the noise
+       figure 13 to 19 dB, while a held-mixer .noise showed 7.6 dB.
+     - serious
+     - Z_bb at least 0.5 kohm at every corner, ota noise at most 2.5 nV/rtHz, and the estimate
+       applies the noise gain 1 + 2 R_f / Z_bb explicitly.
+     - noise bench at all five corners prints zbb_ohm and ota_share; row zbb.
+   * - R2
+     - A double-sideband figure was held, while a radar beat in one real channel sees both
+       sidebands' noise in one sideband.
+     - serious
+     - The noise rows hold the single-sideband figure, the double-sideband one is printed beside it.
+     - noise bench prints nf_db and nf_dsb_db; rows noise_figure and noise_figure_stretch read nf_db.
+   * - R3
+     - At VCM = 0.6 V the switches had 0.1 to 0.3 V of overdrive at ss, -40 C, 1.62 V, and 25 ohm
+       needed 19 to 48 mW.
+     - serious
+     - VCM = 0.45 +/- 0.05 V, switches sized with the DAC lift, lobuf budgeted at 3.0 mA.
+     - ron bench, row switch_ron at ss_cold; row supply_power at tt.
+   * - R4
+     - A pfet_01v8 pair needs 1.26 V of source-gate voltage at ss, -40 C against 0.85 V, and with
+       the pair off the DAC current through R_f holds both outputs near vdd.
+     - serious
+     - pfet_01v8_lvt pair of at least 60 um2 a device, and a start-up row.
+     - startup bench at all five corners, from a supply ramp and from both outputs at vdd with
+       code 11111; rows startup, startup_cm_final and startup_cm_ref.
+   * - R5
+     - A loaded input Q of 3 with MIM and res_high_po high gave -6.4 dB S11 at ss_hot.
+     - serious
+     - Loaded Q at most 2.
+     - s11 row at all five corners, ss_hot_rc included.
+   * - R6
+     - Slow devices at 125 C and 1.62 V with res_high_po low lost 3.7 dB against the same corner
+       with resistors high, and the corner set had only the latter.
+     - serious
+     - ss_hot takes low passives, ss_hot_rc high; the gain budget keeps 3 dB there.
+     - gain rows at all five corners.
+   * - R7
+     - The low Z_bb lowers the tia's feedback factor, so the lo-running bandwidth was 4 to 6 MHz
+       while the held-mixer .ac showed more than 10 MHz.
+     - serious
+     - Z_bb at least 0.5 kohm and ota GBW at least 200 MHz.
+     - if5 bench at tt (rf tone at f_LO + 5 MHz) against gain.cg_5mhz_db; goal
+       gain_5mhz_agreement_db within 1 dB.
+   * - R8
+     - The reference's Q_EQ expression tends to zero as k goes to zero, against TCR = omega Q_P L_P.
+     - serious
+     - Q_EQ = Q_P with L_EQ as in the reference.
+     - pending: comes with the Python model and its tests.
+   * - M1
+     - With the lo stopped at equal levels all four switches can be on, which shorts the ota
+       inputs and saturates the output.
+     - minor
+     - lobuf turns every switch off for equal inputs.
+     - lostop bench at tt with mismatch samples; rows lo_stopped_cm and lo_stopped_offset.
+   * - M2
+     - The R_f C_f pole moves 26 %, not 20 %, with the resistor's temperature coefficient.
+     - minor
+     - Held-mixer bandwidth floor of 11 MHz at tt.
+     - if_bandwidth row at all five corners, ss_hot_rc included.
+   * - M3
+     - The kit pairs its passive corners with typical devices only.
+     - minor
+     - signoff swaps the passive corner into the ss and ff device sections; no bench loads a model
+       section.
+     - every bench; the corner table of the locked limits.
+   * - M4
+     - A plain binary search can stop one step from the best code and leave 1.5 mV.
+     - minor
+     - The search compares its last code with the neighbour.
+     - tests/test_trim.py, offsets on both sides of a code boundary in both orders.
+   * - M5
+     - The match and balun add 1.3 to 1.55 to the noise factor, and the V-I term needed gamma
+       below 0.7.
+     - minor
+     - n about 3 and a redrawn budget.
+     - noise bench prints f_rf_db, the front end's own noise factor, at every corner.
+   * - M6
+     - The noise gain multiplies the ota offset, which the held-mixer trim does not see.
+     - minor
+     - The gain bench prints the rf-off output as the offset with the lo running.
+     - gain bench, figure offset_lo_mv at every corner.
+   * - M7
+     - With 60 ps edges all switches are off for about a quarter of each period at ss_cold.
+     - minor
+     - lobuf places its crossing near the switch threshold.
+     - gain rows at ss_cold.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A start-up row timed to the final value passes a channel that stays latched at vdd: the
+       outputs start there and never move, or follow a supply ramp.
+     - serious
+     - Settling is timed against a dc operating point with the same code whose common mode is
+       checked, and the final common mode must lie within 0.40 to 0.50 V.
+     - startup bench; rows startup, startup_cm_ref and startup_cm_final at every corner.
+   * - S2
+     - The Z_bb formula assumes a constant baseband current, but the shunts hold the ota inputs at
+       constant voltage, so the load's impedance at 3 and 5 f_LO counts and Z_bb can fall to
+       0.24 kohm.
+     - serious
+     - Z_bb is measured from a transient of the switching mixer and load with 10 mV across the if
+       ports and the average current, and that value is used in the noise estimate.
+     - noise bench at every corner; row zbb.
+   * - S3
+     - The core is never assembled: the wires between mixer, ota, cmfb and dac are neither drawn,
+       compared nor loaded, so a core with swapped DAC outputs passes every leaf's checks.
+     - serious
+     - The core is to be drawn as one cell holding the mixer quad, ota, cmfb and DAC with their
+       interconnect, keeping the cmfb break port, and its extracted netlist used in the channel
+       benches.
+     - pending: comes with the layout.

@@ -1,0 +1,3 @@
+* typical corner, 27 C
+.temp 27
+.param vdd=1.8
