@@ -1,0 +1,98 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was designed, with its cause and its fix.
+Figures are from the schematic, at the corner named, from the bench named.
+
+Common-mode loop of the OTA was positive
+----------------------------------------
+
+With the common-mode loop broken at cmc, the loop gain of the first OTA was negative at dc,
+and at ss_cold the loop bench showed a right-half-plane pole. The input common mode follows
+the outputs through R_f, and the tail current followed the input common mode, so a positive
+common-mode loop closed around the high-impedance first stage and only the CMFB held it.
+Fix: the tail is cascoded, with its bias set so the cascode stays saturated at ss_cold, and
+resistors return the output common mode to the first stage. The loop bench now shows a
+positive common-mode loop gain and at least 64 degrees of margin at every corner.
+
+Latched operating points
+------------------------
+
+Early channel operating points settled with both outputs at vdd, and once, at 125 C and
+1.62 V, with both near 0.04 V while vcm was 0.405 V. A trim search on such a point reads a
+small offset and passes. Fix: start-up devices in the OTA that conduct only when the input
+pair is off and its tail rises to vdd. The trim search fails any operating point whose output
+common mode is more than 0.3 V from 0.45 V, or that ngspice reached through its transient
+fallback, and the startup bench times settling against a dc point whose common mode it checks.
+
+OTA input noise above its budget
+--------------------------------
+
+The architecture budgets 2.5 nV/rtHz at 1 MHz for the OTA. The first cut gives 4.3 nV/rtHz at
+tt and 5.4 at ss_hot (scratch .noise of the OTA in feedback). The first-stage loads give about
+59 % of the noise power and the input pair 41 %; the pair alone gives 2.7 nV/rtHz, so 2.5 is
+out of reach within 2.0 mA. The noise figure row is still met, because the switching mixer
+presents a Z_bb of about 1.2 kohm, not the 0.5 kohm of the budget, so the OTA's noise gain is
+about 3 instead of 6. No change was made; the noise bench prints the OTA's share at every
+corner.
+
+OTA dc gain below its budget
+----------------------------
+
+The OTA's open-loop dc gain is 59.2 dB at tt and 54.9 dB at ss_hot against the 60 dB budget.
+A longer output driver raised tt to 60.1 dB but cut the ss_cold differential margin to 53
+degrees, below the 55 degree limit, so it was reverted. The gain and bandwidth rows do not
+depend on the last dB of loop gain.
+
+Common-mode window left to the CMFB
+-----------------------------------
+
+vcm is vdd/4 from a res_high_po divider, 0.405 to 0.495 V over 1.62 to 1.98 V, which uses 45 of
+the 50 mV that the output common mode may move. The CMFB diode was sized by simulation to keep
+the loop's own error within 5 mV; the margins left are 2.9 mV at ss_hot_rc and 2.7 mV at
+ff_cold. Mismatch in the CMFB pair can use them; the startup rows check the common mode at
+every corner.
+
+LO buffer current above its budget
+----------------------------------
+
+lobuf draws 5.1 mA at tt against 3.0 mA. The switch gates take about 2 mA; the rest is the
+output stages' own capacitance and their shoot-through, since the pull-up is 2.8 times the
+pull-down to lift the crossing near the switch threshold (design review, M7). Narrower switches
+are no way out: 80 um gave 24.5 ohm at 0.50 V and ss_cold against 25. The supply power row is
+met at tt with little margin.
+
+Gate voltage gain and load ratio
+--------------------------------
+
+The balun and match give a differential gate voltage of 3.3 times the available voltage, not the
+1.7 of the budget. With a 1:1 load the channel would have about 37 dB of gain and compress above
+-30 dBm, so the load became a 1:2.2 step-up, which brings the mixer current back near 12 mS of
+the available voltage at tt.
+
+V-I current over corners
+------------------------
+
+The gate bias replica sits at a lower drain voltage than the pair, and at L = 0.15 um the
+current depends on it: 1.5 mA a side at ss_cold and 2.3 mA at ff_cold against 1.8 mA at tt.
+The front end then gains 3.8 dB more at ff_cold, which matters for compression. A replica with
+a matching cascode is the fix; it is not built yet.
+
+Z_bb formula
+------------
+
+The architecture writes Z_bb = 2 R_on + (8/pi^2) TCR. With the 10 pF shunts the mixer applies a
+square wave to the load, so the load's impedance at 3 and 5 f_LO counts, and the fundamental
+term itself is (pi^2/8)(2 R_on + TCR). Fix: the noise bench measures Z_bb from a transient of
+the switching mixer and load with 10 mV across the IF ports, at every corner, and the estimate
+uses that value.
+
+Bench failures
+--------------
+
+The first noise bench ran its Z_bb transient before the .noise at 2.45 GHz. The .noise then
+took its operating point with the LO in mid-transition and read a front-end gain 20 times too
+low and a noise figure of 27 dB. The .noise now runs first.
+
+The first gain bench stepped at 2 ps, and one zero-IF transient took 200 s at tt. It now steps
+at 10 ps (40 points an LO period), which took 60 to 70 s.
