@@ -1,4 +1,4 @@
-eupra lostop: both lo inputs low, against the held mixer
+eupra lostop: both lo inputs low, against the held mixer, and the held output common mode
 .include $ROOT/cells/eupra.spice
 
 xdut rf_in lo_p lo_n if_p if_n ibias trim4 trim3 trim2 trim1 trim0 vdd 0 eupra
@@ -40,6 +40,7 @@ let supply = v(vdd)
 alter vlop dc = $&supply
 op
 let diff_held = v(if_p) - v(if_n)
+let cm_held = (v(if_p) + v(if_n)) / 2
 
 setplot const
 let cm_v = op1.cm
@@ -49,9 +50,11 @@ if op1.gate_n > op1.gate_p
   let gate_max_v = op1.gate_n
 end
 let offset_held_mv = 1e3 * op2.diff_held
+let cm_held_v = op2.cm_held
 echo "cm_v = $&cm_v"
 echo "shift_mv = $&shift_mv"
 echo "gate_max_v = $&gate_max_v"
 echo "offset_held_mv = $&offset_held_mv"
+echo "cm_held_v = $&cm_held_v"
 .endc
 .end

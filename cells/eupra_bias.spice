@@ -4,17 +4,17 @@
 * input stack
 * vgs under the nfet vt, so the stack needs no second bias
 xcasc ibias ibias stack vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xdiode stack ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode stack ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
 
-* 20 uA sinks
+* 20 uA sinks, 128 um2 a device: their mismatch sets the output common mode of the ota
 xcascvi ib_vi ibias svi vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmirrorvi svi ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirrorvi svi ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
 xcascota ib_ota ibias sota vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmirrorota sota ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirrorota sota ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
 xcasccmfb ib_cmfb ibias scmfb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmirrorcmfb scmfb ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirrorcmfb scmfb ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
 xcascdac ib_dac ibias sdac vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmirrordac sdac ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirrordac sdac ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
 
 * vcm at vdd/4
 xrtop3 vdd div3 vss sky130_fd_pr__res_high_po w=0.5 l=142

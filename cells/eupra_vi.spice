@@ -1,7 +1,7 @@
 * v-i converter, common-source pair with cascode
 .subckt eupra_vi gp gn dp dn gct ib_vi vdd vss
 
-* input pair, gm 25 ms at 1.8 ma a side
+* input pair, 1.4 ma a side, the current that keeps the gain near 29 db at tt
 xm1 cp gp vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.2 pd=254 ps=264
 xm2 cn gn vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.2 pd=254 ps=264
 
@@ -18,9 +18,9 @@ xc1 gp gn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * load primary tuning, 0.27 pf across the drains
 xc2 dp dn sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
 
-* gate bias replica, one finger of the pair at 33 ua
+* gate bias replica, one finger of the pair at 25 ua
 xm6 ib_vi ib_vi vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.3 ps=22.9
-xm7 gct ib_vi vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=0.5 nf=13 ad=3.48 as=4.64 pd=27.5 ps=36.6
+xm7 gct ib_vi vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=3.48 pd=12.9 ps=15.5
 xm5 gct gct vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * centre tap decoupling, 1.8 pf

@@ -37,7 +37,8 @@ First review
        needed 19 to 48 mW.
      - serious
      - VCM = 0.45 +/- 0.05 V, switches sized with the DAC lift, lobuf budgeted at 3.0 mA.
-     - ron bench, row switch_ron at ss_cold; row supply_power at tt.
+     - ron bench, row switch_ron at every corner (met at ss_cold, open at ss_hot); row
+       supply_power at tt.
    * - R4
      - A pfet_01v8 pair needs 1.26 V of source-gate voltage at ss, -40 C against 0.85 V, and with
        the pair off the DAC current through R_f holds both outputs near vdd.
@@ -125,7 +126,8 @@ Second review
      - serious
      - Settling is timed against a dc operating point with the same code whose common mode is
        checked, and the final common mode must lie within 0.40 to 0.50 V.
-     - startup bench; rows startup, startup_cm_ref and startup_cm_final at every corner.
+     - startup bench; rows startup, startup_cm_ref and startup_cm_final at every corner, and
+       output_cm_mismatch over mismatch samples.
    * - S2
      - The Z_bb formula assumes a constant baseband current, but the shunts hold the ota inputs at
        constant voltage, so the load's impedance at 3 and 5 f_LO counts and Z_bb can fall to

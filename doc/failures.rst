@@ -87,6 +87,59 @@ term itself is (pi^2/8)(2 R_on + TCR). Fix: the noise bench measures Z_bb from a
 the switching mixer and load with 10 mV across the IF ports, at every corner, and the estimate
 uses that value.
 
+Supply power near its limit
+---------------------------
+
+With the V-I pair at 1.8 mA a side the channel drew 19.8 mW at tt (gain bench), against 20 mW,
+and its gain was 30.9 dB against the 29 dB of the budget. Fix: the gate bias replica's mirror
+was cut from 33 to 25 uA, so the pair runs at about 1.4 mA a side. The gain bench then gave
+29.3 dB and 18.4 mW at tt and 25.5 dB at ss_hot; the noise bench gave 11.4 dB at ss_hot.
+
+Output common mode over mismatch
+--------------------------------
+
+Ten mismatch samples of the held channel (lostop bench) put the output common mode at 0.431 to
+0.473 V at tt (sigma 15 mV) and 0.369 to 0.435 V at ss_hot_rc (sigma 23 mV), while vcm = vdd/4
+already takes 45 of the 50 mV that the window allows. Scaling the CMFB's pair and diode loads by
+four in area lowered sigma only to 12 mV; scaling the bias block's 20 uA mirrors by sixteen
+lowered it to 11 mV. Two causes share it about equally: the bias mirrors' current mismatch
+between the OTA and the CMFB, and the CMFB's own diode loads and mirror into the OTA loads,
+which its source degeneration refers to its input with a gain of about 2.5.
+
+- Attempt 1, kept: the bias mirrors grew from 8 to 128 um2 a device. Sigma fell to 11 mV at tt
+  and 17 mV at ss_hot_rc; the window is still missed at ss_hot_rc (0.379 V) and ff_cold
+  (0.516 V).
+- Attempt 2, reverted: half the CMFB degeneration with twice its bypass capacitor. Sigma fell
+  to 7 mV at tt and 12 mV at ss_hot_rc, but the common-mode margin fell to 59 degrees at
+  ss_cold and 54 degrees before the capacitor was doubled, and the window was still missed.
+- Attempt 3, reverted: 25 % more CMFB tail current, for range. The output common mode moved
+  to 0.57 to 0.72 V, because the CMFB's diode current sets the OTA loads by ratio.
+
+The row output_cm_mismatch stays open. A CMFB with more gain ahead of its mirrors, and
+compensation that keeps 60 degrees with it, is the fix still to be built.
+
+Switch on-resistance is highest when hot
+----------------------------------------
+
+The design review bounds the switch on-resistance at ss_cold, where the overdrive is least.
+The ron bench gives 20.2 ohm at ss_cold but 26.3 ohm at ss_hot, because mobility falls faster
+with temperature than the threshold, and 24.9 ohm at ff, 1.62 V, 125 C. The row switch_ron now
+runs at every corner and is open at ss_hot and ss_hot_rc. The gain, Z_bb and noise rows hold
+there. One attempt, reverted: switches of 100 um (23.6 ohm at ss_hot) kept a 60 ps edge at
+ss_cold only with a 10 % larger lobuf output stage (57 ps, scratch edge bench), and lobuf then
+drew 5.5 mA at tt instead of 5.1. That margin is kept for the LO wiring of the drawn core
+instead, because the supply row is the specification's and the 25 ohm is a budget.
+
+Common-mode loop fast and hot at low supply
+-------------------------------------------
+
+At ff, 1.62 V and 125 C (make crossings) the common-mode loop gain falls from 35 to 19 dB,
+its margin to 52 degrees, and the output common mode to 0.378 V, 0.37 V with the passives high.
+The lvt output drivers need so little gate voltage there that the first-stage nodes sit near
+0.5 V while cmc reaches 0.70 V, the end of the CMFB's range: its diode carries nearly all of
+its tail current. The case is listed under crossings in signoff/pending; a first stage whose
+loads keep their range at that crossing is the fix still to be built.
+
 Bench failures
 --------------
 

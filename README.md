@@ -32,35 +32,59 @@ Last run: `signoff run signoff/eupra.toml`, signoff 1.6c, verdict SIGNOFF OPEN.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ss_hot_rc | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| function_tt | at least 22 | dB | 30.92 |  |  |  |  | schematic | met |
-| conversion_gain | at least 22 | dB | 30.92 | 31.92 | 27.31 | 30.52 | 33.23 | schematic | met |
-| conversion_gain_5mhz | at least 21 | dB | 30.61 | 31.42 | 27.14 | 29.98 | 33.06 | schematic | met |
+| function_tt | at least 22 | dB | 29.32 |  |  |  |  | schematic | met |
+| conversion_gain | at least 22 | dB | 29.32 | 30.24 | 25.46 | 28.68 | 31.76 | schematic | met |
+| conversion_gain_5mhz | at least 21 | dB | 29.01 | 29.74 | 25.29 | 28.14 | 31.59 | schematic | met |
 | if_bandwidth | at least 8 | MHz | 17.86 | 14.06 | 23.96 | 13.38 | 24.16 | schematic | met |
-| s11 | at most -8 | dB | -28.44 | -21.83 | -20.38 | -23.45 | -22.48 | schematic | met |
-| noise_figure | at most 13 | dB | 8.669 | 7.714 | 10.76 | 10.12 | 7.51 | schematic | met |
-| noise_figure_stretch | at most 10 | dB | 8.669 |  |  |  |  | schematic | stretch, measured |
-| offset_trimmed | at most 8 | mV | 0.018 to 0.8152 (80 runs) |  |  |  |  | schematic | met |
-| offset_untrimmed | reported | mV | 0.018 to 1.464 (80 runs) |  |  |  |  | schematic | stretch, measured |
-| ota_pm_dm | at least 55 | deg | 79.07 | 65.72 | 74.92 | 81.63 | 77.5 | schematic | met |
-| ota_pm_cm | at least 55 | deg | 83.03 | 83.38 | 64.58 | 83.8 | 79.76 | schematic | met |
-| startup | at most 10 | us | 1.344 | 1.503 | 1.345 | 1.448 | 1.272 | schematic | met |
-| supply_power | at most 20 | mW | 19.77 |  |  |  |  | schematic | met |
+| s11 | at most -8 | dB | -26.59 | -22.91 | -19.57 | -24.98 | -21.68 | schematic | met |
+| noise_figure | at most 13 | dB | 9.043 | 8.055 | 11.42 | 10.77 | 7.687 | schematic | met |
+| noise_figure_stretch | at most 10 | dB | 9.043 |  |  |  |  | schematic | stretch, measured |
+| offset_trimmed | at most 8 | mV | 0.0179 to 0.827 (80 runs) |  |  |  |  | schematic | met |
+| offset_untrimmed | reported | mV | 0.0179 to 1.464 (80 runs) |  |  |  |  | schematic | stretch, measured |
+| ota_pm_dm | at least 55 | deg | 79.04 | 65.7 | 74.93 | 81.63 | 77.46 | schematic | met |
+| ota_pm_cm | at least 55 | deg | 83.05 | 83.36 | 64.59 | 83.8 | 79.79 | schematic | met |
+| startup | at most 10 | us | 1.338 | 1.494 | 1.341 | 1.445 | 1.264 | schematic | met |
+| supply_power | at most 20 | mW | 18.36 |  |  |  |  | schematic | met |
 | p1db | at least -30 | dBm |  |  |  |  |  |  | pending: the Python model is not built yet, so the row has no bench |
 | iip3_stretch | at least -20 | dBm |  |  |  |  |  |  | stretch, not measured |
 | model_agreement | at most 1 | dB |  |  |  |  |  |  | pending: the Python model is not built yet, so the row has no bench |
-| switch_ron | at most 25 | ohm |  | 20.16 |  |  |  | schematic | met |
-| zbb | at least 500 | ohm | 1159 | 1172 | 1324 | 1104 | 1114 | schematic | met |
+| switch_ron | at most 25 | ohm | 13.61 | 20.16 | 26.27 | 26.27 | 7.715 | schematic | pending: missed: 26.3 ohm at ss_hot and ss_hot_rc against 25; the gain, Z_bb and noise rows hold there, and 100 um switches need 0.4 mA more lobuf current (design failures) |
+| zbb | at least 500 | ohm | 1165 | 1177 | 1326 | 1107 | 1125 | schematic | met |
 | startup_cm_final | at least 0.4, at most 0.5 | V | 0.4512 | 0.4132 | 0.4047 | 0.4031 | 0.4973 | schematic | met |
 | startup_cm_ref | at least 0.4, at most 0.5 | V | 0.4512 | 0.4132 | 0.4047 | 0.4031 | 0.4973 | schematic | met |
-| lo_stopped_cm | at least 0.4, at most 0.5 | V | 0.4309 to 0.4733 (5 runs) |  |  |  |  | schematic | met |
-| lo_stopped_offset | at most 2 | mV | 3.061e-09 to 2.421e-08 (5 runs) |  |  |  |  | schematic | met |
-| gain_5mhz_tt | at least 21 | dB | 30.61 |  |  |  |  | schematic | met |
-| gain_5mhz_lo_running | at least 21 | dB | 30.49 |  |  |  |  | schematic | met |
+| lo_stopped_cm | at least 0.4, at most 0.5 | V | 0.4365 to 0.4677 (5 runs) |  |  |  |  | schematic | met |
+| lo_stopped_offset | at most 2 | mV | 4.056e-09 to 2.441e-08 (5 runs) |  |  |  |  | schematic | met |
+| gain_5mhz_tt | at least 21 | dB | 29.01 |  |  |  |  | schematic | met |
+| gain_5mhz_lo_running | at least 21 | dB | 28.89 |  |  |  |  | schematic | met |
 | res_noise | at least 0.95, at most 1.05 |  | 1 |  |  |  |  | kit model | met |
+| output_cm_mismatch | at least 0.4, at most 0.5 | V | 0.4365 to 0.47 (10 runs) |  |  | 0.3788 to 0.4299 (10 runs) | 0.483 to 0.5159 (10 runs) | schematic | pending: missed: 0.379 V at ss_hot_rc and 0.516 V at ff_cold over 10 mismatch samples; vdd/4 takes 45 of the 50 mV and the CMFB's sigma is 11 to 17 mV (three attempts in the design failures) |
 
-Goal gain_5mhz_agreement_db = -0.1259 (pass).
+Goal gain_5mhz_agreement_db = -0.1241 (pass).
 
 <!-- end of results -->
+
+## Benches
+
+Every bench drives the channel's ports as the product sees them: a 50 ohm source held at 290 K
+for noise, a complementary 0-to-vdd LO with 50 ps edges through 100 ohm a side, 20 uA into
+ibias with 1 Mohm across the source, 1 pF on each IF output with 20 kohm between them, and the
+trim pins through 1 kohm.
+
+| Bench | Kind | What it runs | Figures |
+|---|---|---|---|
+| gain | deck | three copies of the channel in one 400-cycle transient (RF at 0 and 90 degrees, RF off), last 100 cycles averaged; an .ac of the held mixer and TIA | cg_db, cg_5mhz_db, bw_mhz, power_mw, offset_lo_mv |
+| s11 | deck, scikit-rf post script | .ac of balun, V-I stage, load and held mixer, 2.40 to 2.50 GHz | s11_max_db, input_q, gate_gain |
+| noise | command | .noise of the front end at 2.45 GHz with the mixer held, .noise of the held mixer and TIA at 1 MHz, and Z_bb from a transient with 10 mV across the IF ports; the OTA's noise takes the switching noise gain 1 + Z_T / Z_bb | nf_db and nf_dsb_db (estimates from .noise), zbb_ohm, ota_share |
+| offset | command | the trim search of trim/ in one ngspice session a sample | trimmed_mv, untrimmed_mv, code, residual_mv |
+| loop | deck | Middlebrook injection at the feedback network and at cmc, held mixer as the source | pm_dm_deg, pm_cm_deg |
+| startup | deck | a 1 us supply ramp, and a start with both outputs held at vdd, code 11111, LO held, against a dc point whose common mode is checked | settle_us, cm_ref_v, cm_final_v |
+| ron | deck | one switch driven by lobuf held static, channel at 0.48 V | ron_ohm |
+| lostop | deck | both LO inputs low, then the mixer held | cm_v, shift_mv, cm_held_v |
+| if5 | deck | 500 ns transient with the RF tone at f_LO + 5 MHz | cg_if5_db |
+| resnoise | deck | .noise of a res_high_po against an ideal resistor | noise_ratio |
+
+The noise figure has no periodic noise analysis behind it: ngspice has none, and its devices
+are silent in a transient, so the figure is an estimate from .noise and says so.
 
 ## Getting started
 
@@ -86,4 +110,4 @@ prints signoff/pending.
 | signoff/ | the locked limits, eupra.toml (benches and project rows) and pending |
 | trim/ | the test-program trim search |
 | tests/ | pytest tests, with their inputs in tests/cases |
-| doc/ | design review, design failures and the results generator |
+| doc/ | design review, design failures, corner crossings and their generators |
