@@ -29,6 +29,6 @@ CROSSING_BENCHES := loop startup s11 ron lostop noise
 crossings:
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner.$$bench \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner.$$bench \
 	    | head -n 1 | tee build/crossings/$$corner.$$bench.txt; done; done
 	$(PYTHON) doc/crossings.py

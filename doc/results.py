@@ -45,7 +45,7 @@ def limit_text(spec):
     return ", ".join(parts) or "reported"
 
 
-def status_text(item, spec, entries):
+def status_text(item, entries):
     if item is None:
         return "stretch, measured" if entries else "stretch, not measured"
     if item.get("pending"):
@@ -77,7 +77,7 @@ def table(report, values):
         sources = sorted({SOURCES.get(e["netlist"], e["netlist"]) for e in entries})
         lines.append("| %s | %s | %s | %s | %s | %s |" % (
             name, limit_text(spec), spec.get("unit", ""), " | ".join(cells), ", ".join(sources),
-            status_text(items.get(name), spec, entries)))
+            status_text(items.get(name), entries)))
     for name, goal in report["checks"].get("goals", {}).get("figures", {}).items():
         lines.append("")
         lines.append("Goal %s = %.4g (%s)." % (name, goal["value"],
