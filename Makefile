@@ -1,22 +1,37 @@
 CONFIG := signoff/eupra.toml
+CORE_CONFIG := signoff/eupra_core.toml
 CORNER ?= tt
-BENCHES := gain s11 noise offset loop startup ron lostop if5 resnoise
-PYTHON ?= python3
+BENCHES := gain s11 noise offset offset_lo loop startup ron lostop if5 resnoise headroom
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all test signoff ci results crossings $(BENCHES)
+# benches' post scripts and commands run python3 from the project's environment
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all test signoff layout ci results crossings $(BENCHES)
 
 all: test signoff
 
-$(BENCHES):
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $(PYTHON)
+
+layout:
+	$(PYTHON_EXE) layout/core.py
+
+$(BENCHES): $(PYTHON) layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-test:
+test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(PYTHON) layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
-results:
+results: $(PYTHON)
 	$(PYTHON) doc/results.py
 
 ci:
@@ -26,7 +41,7 @@ CROSSINGS := ff_hot_low ff_hot_low_rc ss_cold_rc ff_cold_rc ss_hot_high
 CROSSING_BENCHES := loop startup s11 ron lostop noise
 
 # the corner crossings outside CI, recorded in doc/crossings.rst
-crossings:
+crossings: $(PYTHON) layout
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner.$$bench \

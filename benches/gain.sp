@@ -1,29 +1,18 @@
 eupra gain: zero-if conversion gain, 5 mhz roll-off, if bandwidth, supply power
 * three copies of the channel share one transient: rf at 0 degrees, at 90 degrees, and off
 .include $ROOT/cells/eupra.spice
+.include $ROOT/benches/drive.sp
 
 .param flo = 2.45e9
 .param tlo = {1 / flo}
 * -40 dBm available from 50 ohm: 6.325 mV emf amplitude, 3.162 mV available
 .param vemf = 6.3246e-3
 
-* one channel on its testbench: port drive, code 10000, if load
-.subckt bench rf_src lo_p_src lo_n_src if_p if_n vdd
+* one channel on its testbench, code 10000
+.subckt bench rf_source lo_p_source lo_n_source if_p if_n vdd
 xdut rf_in lo_p lo_n if_p if_n ibias trim4 trim3 trim2 trim1 trim0 vdd 0 eupra
-rrf rf_src rf_in 50
-rlop lo_p_src lo_p 100
-rlon lo_n_src lo_n 100
-vref vref 0 {vdd}
-iib vref ibias 20u
-rib vref ibias 1meg
-rt4 vdd trim4 1k
-rt3 0 trim3 1k
-rt2 0 trim2 1k
-rt1 0 trim1 1k
-rt0 0 trim0 1k
-cifp if_p 0 1p
-cifn if_n 0 1p
-rif if_p if_n 20k
+xdrive rf_in lo_p lo_n if_p if_n ibias trim4 trim3 trim2 trim1 trim0 vdd
++ rf_source lo_p_source lo_n_source vdd 0 0 0 0 eupra_drive
 .ends bench
 
 * complementary lo, 50 ps edges

@@ -1,36 +1,20 @@
 eupra if5: conversion gain at a 5 mhz if with the lo running
 .include $ROOT/cells/eupra.spice
+.include $ROOT/benches/drive.sp
 
 .param flo = 2.45e9
 .param tlo = {1 / flo}
 .param vemf = 6.3246e-3
 
 xdut rf_in lo_p lo_n if_p if_n ibias trim4 trim3 trim2 trim1 trim0 vdd 0 eupra
-
+xdrive rf_in lo_p lo_n if_p if_n ibias trim4 trim3 trim2 trim1 trim0 vdd
++ rf_source lo_p_source lo_n_source vdd 0 0 0 0 eupra_drive
 vdd vdd 0 {vdd}
-vref vref 0 {vdd}
-iib vref ibias 20u
-rib vref ibias 1meg
 
 * -40 dBm available at f_LO + 5 MHz
-vrf rf_src 0 dc 0 sin(0 {vemf} {flo + 5e6} 0 0 0)
-rrf rf_src rf_in 50
-
-vlop lo_p_src 0 pulse(0 {vdd} 0 50p 50p {tlo / 2 - 50p} {tlo})
-vlon lo_n_src 0 pulse({vdd} 0 0 50p 50p {tlo / 2 - 50p} {tlo})
-rlop lo_p_src lo_p 100
-rlon lo_n_src lo_n 100
-
-vt4 t4 0 {vdd}
-rt4 t4 trim4 1k
-rt3 0 trim3 1k
-rt2 0 trim2 1k
-rt1 0 trim1 1k
-rt0 0 trim0 1k
-
-cifp if_p 0 1p
-cifn if_n 0 1p
-rif if_p if_n 20k
+vrf rf_source 0 dc 0 sin(0 {vemf} {flo + 5e6} 0 0 0)
+vlo_p lo_p_source 0 pulse(0 {vdd} 0 50p 50p {tlo / 2 - 50p} {tlo})
+vlo_n lo_n_source 0 pulse({vdd} 0 0 50p 50p {tlo / 2 - 50p} {tlo})
 
 .control
 set num_threads=1

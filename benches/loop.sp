@@ -1,38 +1,21 @@
 eupra tia loop gains, differential and common mode, held mixer
 .include $ROOT/cells/eupra.spice
+.include $ROOT/benches/drive.sp
 
-* supplies and bias
+* rf port at rest, lo held in one phase, code 10000
 vdd vdd 0 {vdd}
 vss vss 0 0
-iib vdd ibias 20u
-rib vdd ibias 1meg
+xdrive rf_in lo_p lo_n if_p if_n ibias trim4 trim3 trim2 trim1 trim0 vdd
++ 0 vdd 0 vdd 0 0 0 0 eupra_drive
 
-* rf port, lo held in one phase, code 10000
-rrf rf_in 0 50
-rlop vdd lo_p 100
-rlon 0 lo_n 100
-rt4 vdd trim4 1k
-rt3 0 trim3 1k
-rt2 0 trim2 1k
-rt1 0 trim1 1k
-rt0 0 trim0 1k
-
-* channel leaves, connected as in the eupra subcircuit except at the two breaks
+* the channel's leaves, connected as in the eupra subcircuit but for the two straps
 xbalun rf_in gp gn gct vss eupra_balun
 xvi gp gn dp dn gct ib_vi vdd vss eupra_vi
 xload dp dn sp sn vdd vss eupra_load
 xlobuf lo_p lo_n lop lon vdd vss eupra_lobuf
-xmixer sp sn lop lon bbp bbn vss eupra_mixer
-xota bbp bbn if_p if_n cmc_in ib_ota vdd vss eupra_ota
-xcmfb if_p if_n vcm cmc_out ib_cmfb vdd vss eupra_cmfb
-xtiafb bbp bbn fb_p fb_n vss eupra_tiafb
-xdac trim4 trim3 trim2 trim1 trim0 bbp bbn ib_dac vdd vss eupra_dac
+xcore sp sn lop lon bbp bbn mix_p mix_n if_p if_n fb_p fb_n cmc_ota cmc_cmfb
++ vcm ib_ota ib_cmfb ib_dac trim4 trim3 trim2 trim1 trim0 vdd vss eupra_core
 xbias ibias vcm ib_vi ib_ota ib_cmfb ib_dac vdd vss eupra_bias
-
-* if loads stay on the ota side of the break
-cifp if_p 0 1p
-cifn if_n 0 1p
-rif if_p if_n 20k
 
 * Each loop is broken by Middlebrook double injection: a series voltage source and a shunt
 * current source at the break, one run each, so the dc point and the loading stay intact.
@@ -40,12 +23,12 @@ vinjp fb_p if_p dc 0 ac 0.5
 vinjn fb_n if_n dc 0 ac 0.5 180
 iinjp 0 fb_p dc 0 ac 0
 iinjn 0 fb_n dc 0 ac 0
-vinjc cmc_in cmc_out dc 0 ac 0
-iinjc 0 cmc_in dc 0 ac 0
+vinjc cmc_ota cmc_cmfb dc 0 ac 0
+iinjc 0 cmc_ota dc 0 ac 0
 
 .control
 set num_threads=1
-save v(if_p) v(if_n) v(fb_p) v(fb_n) v(cmc_in) v(cmc_out) i(vinjp) i(vinjn) i(vinjc)
+save v(if_p) v(if_n) v(fb_p) v(fb_n) v(cmc_ota) v(cmc_cmfb) i(vinjp) i(vinjn) i(vinjc)
 
 * operating point
 op
@@ -80,7 +63,7 @@ alter @iinjp[acmag] = 0
 alter @iinjn[acmag] = 0
 alter @vinjc[acmag] = 1
 ac dec 40 1k 10g
-let tv = -v(cmc_out) / v(cmc_in)
+let tv = -v(cmc_cmfb) / v(cmc_ota)
 alter @vinjc[acmag] = 0
 alter @iinjc[acmag] = 1
 ac dec 40 1k 10g

@@ -1,29 +1,14 @@
-eupra lostop: both lo inputs low, against the held mixer, and the held output common mode
+eupra lostop: both lo inputs low, both high, and the held mixer
 .include $ROOT/cells/eupra.spice
+.include $ROOT/benches/drive.sp
 
 xdut rf_in lo_p lo_n if_p if_n ibias trim4 trim3 trim2 trim1 trim0 vdd 0 eupra
+xdrive rf_in lo_p lo_n if_p if_n ibias trim4 trim3 trim2 trim1 trim0 vdd
++ 0 lo_p_source lo_n_source vdd 0 0 0 0 eupra_drive
 
 vdd vdd 0 {vdd}
-vref vref 0 {vdd}
-iib vref ibias 20u
-rib vref ibias 1meg
-rrf rf_in 0 50
-
-vlop lo_p_src 0 0
-vlon lo_n_src 0 0
-rlop lo_p_src lo_p 100
-rlon lo_n_src lo_n 100
-
-vt4 t4 0 {vdd}
-rt4 t4 trim4 1k
-rt3 0 trim3 1k
-rt2 0 trim2 1k
-rt1 0 trim1 1k
-rt0 0 trim0 1k
-
-cifp if_p 0 1p
-cifn if_n 0 1p
-rif if_p if_n 20k
+vlo_p lo_p_source 0 0
+vlo_n lo_n_source 0 0
 
 .control
 set num_threads=1
@@ -31,29 +16,47 @@ set num_threads=1
 * both lo inputs low
 op
 let cm = (v(if_p) + v(if_n)) / 2
-let diff_stop = v(if_p) - v(if_n)
+let diff = v(if_p) - v(if_n)
 let gate_p = v(xdut.lop)
 let gate_n = v(xdut.lon)
 let supply = v(vdd)
 
-* held mixer, lo_p high
-alter vlop dc = $&supply
+* both high
+alter vlo_p dc = $&supply
+alter vlo_n dc = $&supply
 op
-let diff_held = v(if_p) - v(if_n)
-let cm_held = (v(if_p) + v(if_n)) / 2
+let cm = (v(if_p) + v(if_n)) / 2
+let diff = v(if_p) - v(if_n)
+let gate_p = v(xdut.lop)
+let gate_n = v(xdut.lon)
+
+* held mixer, lo_p high
+alter vlo_n dc = 0
+op
+let cm = (v(if_p) + v(if_n)) / 2
+let diff = v(if_p) - v(if_n)
 
 setplot const
 let cm_v = op1.cm
-let shift_mv = 1e3 * abs(op1.diff_stop - op2.diff_held)
-let gate_max_v = op1.gate_p
+let cm_high_v = op2.cm
+let shift_mv = 1e3 * abs(op1.diff - op3.diff)
+let shift_high_mv = 1e3 * abs(op2.diff - op3.diff)
+let gate_low_v = op1.gate_p
 if op1.gate_n > op1.gate_p
-  let gate_max_v = op1.gate_n
+  let gate_low_v = op1.gate_n
 end
-let offset_held_mv = 1e3 * op2.diff_held
-let cm_held_v = op2.cm_held
+let gate_high_v = op2.gate_p
+if op2.gate_n > op2.gate_p
+  let gate_high_v = op2.gate_n
+end
+let offset_held_mv = 1e3 * op3.diff
+let cm_held_v = op3.cm
 echo "cm_v = $&cm_v"
+echo "cm_high_v = $&cm_high_v"
 echo "shift_mv = $&shift_mv"
-echo "gate_max_v = $&gate_max_v"
+echo "shift_high_mv = $&shift_high_mv"
+echo "gate_low_v = $&gate_low_v"
+echo "gate_high_v = $&gate_high_v"
 echo "offset_held_mv = $&offset_held_mv"
 echo "cm_held_v = $&cm_held_v"
 .endc

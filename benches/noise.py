@@ -1,9 +1,10 @@
 """Noise figure estimate from .noise, with the ota noise gain that the switching mixer presents.
 
 The rf deck gives the front end's noise factor and current gain at 2.45 GHz with the mixer held,
-and z_bb from a transient with the lo running. The if deck gives the held-mixer noise of the tia
-at 1 MHz, the ota's share by device, its held noise gain and the transresistance. The rf
-leaves' noise is counted at 2.45 GHz only, and the bench's own resistors not at all.
+and z_bb from a transient with the lo running. The if deck gives the held channel's output noise
+at 1 MHz with a noiseless z_bb across the ota inputs, so every if-side source, the ota's among
+them, takes the noise gain of the switching mixer, and the transresistance in that state. The rf
+side's noise is counted at 2.45 GHz only, and the bench's own resistors not at all.
 """
 
 import math
@@ -17,41 +18,39 @@ import spicerun  # noqa: E402
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 R_SOURCE = 50.0
-SENSE_OHM = 1.0
-IF_SIDE = ("xcmfb", "xtiafb", "xdac", "xbias")
+SENSE_OHM = 0.01
+CHANNEL = "xdut"
+CORE = "xcore"
 
 
-def leaf_of(device):
-    """The channel leaf that a noise vector's device sits in, or None for a bench element."""
-    for part in device.split(".")[1:]:
-        if part.startswith("x"):
-            return part
-    return None
+def path_of(device):
+    """The instance path of a noise vector's device, as its x-named parts."""
+    return [part for part in device.split(".")[1:] if part.startswith("x")]
 
 
-def noise_figure(f_rf, g_rf, zt, zbb, s_ota_held, ng_held, s_if_rest):
+def noise_figure(f_rf, g_rf, zt, s_if, s_core):
     """Single and double sideband noise figure of the channel at the if.
 
     f_rf: front-end noise factor at the mixer input; g_rf: loop current at the mixer over the
-    available source voltage (S); zt: differential transresistance (ohm); zbb: baseband source
-    impedance with the lo running (ohm); s_ota_held: ota output noise (V2/Hz) at the held-mixer
-    noise gain ng_held; s_if_rest: all other if-side output noise (V2/Hz).
+    available source voltage (S); zt: differential transresistance with z_bb across the ota
+    inputs (ohm); s_if: the channel's if-side output noise at that noise gain (V2/Hz), of which
+    s_core comes from the core.
     """
-    for name, value in (("f_rf", f_rf), ("g_rf", g_rf), ("zt", zt), ("zbb", zbb),
-                        ("ng_held", ng_held)):
+    for name, value in (("f_rf", f_rf), ("g_rf", g_rf), ("zt", zt)):
         if not (math.isfinite(value) and value > 0):
             raise spicerun.MeasurementError("%s = %r is not a positive figure" % (name, value))
+    for name, value in (("s_if", s_if), ("s_core", s_core)):
+        if not (math.isfinite(value) and value >= 0):
+            raise spicerun.MeasurementError("%s = %r is not a noise density" % (name, value))
     g_conv = 2 / math.pi * g_rf
     s_source = 2 * g_conv ** 2 * zt ** 2 * BOLTZMANN * T0 * R_SOURCE
-    ng_switching = 1 + zt / zbb
-    s_ota = s_ota_held * (ng_switching / ng_held) ** 2
-    s_total = f_rf * s_source + s_if_rest + s_ota
+    s_total = f_rf * s_source + s_if
     f_dsb = s_total / s_source
     return {
         "nf_db": 10 * math.log10(2 * f_dsb),
         "nf_dsb_db": 10 * math.log10(f_dsb),
-        "ota_share": s_ota / s_total,
-        "ng_switching": ng_switching,
+        "if_share": s_if / s_total,
+        "core_share": s_core / s_total,
     }
 
 
@@ -67,38 +66,41 @@ def main():
     root = Path.cwd()
     folder = Path(env["SIGNOFF_DIR"])
     dtemp = T0 - 273.15 - env["SIGNOFF_TEMP"]
+    if_deck = set_param((root / "benches/noise_if.sp").read_text(), "dtemp_source", dtemp)
+    rf_deck = set_param((root / "benches/noise_rf.sp").read_text(), "dtemp_source", dtemp)
 
-    if_deck = (root / "benches/noise_if.sp").read_text()
-    if_deck = set_param(if_deck, "dtemp_source", dtemp)
-    if_figures = spicerun.run(spicerun.compose(env, if_deck, root), folder, "noise_if")
-    vbb = spicerun.need(if_figures, "vbb_v", "noise_if")
-    zt = spicerun.need(if_figures, "zt_ohm", "noise_if")
-    if_noise = spicerun.read_raw(folder / "noise_if.raw")
-    devices = spicerun.noise_devices(if_noise)
-    ng_held = if_noise["onoise_spectrum"][0] / if_noise["inoise_spectrum"][0]
-    s_ota_held = sum(v * v for k, v in devices.items() if leaf_of(k) == "xota")
-    s_if_rest = sum(v * v for k, v in devices.items() if leaf_of(k) in IF_SIDE)
+    # the held operating point of the ota inputs, which the rf deck holds
+    figures = spicerun.run(spicerun.compose(env, if_deck, root), folder, "noise_if_op")
+    vbb = spicerun.need(figures, "vbb_v", "noise_if_op")
 
-    rf_deck = (root / "benches/noise_rf.sp").read_text()
-    rf_deck = set_param(rf_deck, "dtemp_source", dtemp)
-    rf_deck = set_param(rf_deck, "vbb", vbb)
-    rf_figures = spicerun.run(spicerun.compose(env, rf_deck, root), folder, "noise_rf")
+    rf_figures = spicerun.run(spicerun.compose(env, set_param(rf_deck, "vbb", vbb), root),
+                              folder, "noise_rf")
     zbb = spicerun.need(rf_figures, "zbb_ohm", "noise_rf")
+    if not zbb > 0:
+        raise spicerun.MeasurementError("noise_rf: z_bb = %g ohm is not positive" % zbb)
     rf_noise = spicerun.read_raw(folder / "noise_rf.raw")
     rf_devices = spicerun.noise_devices(rf_noise)
-    if "onoise_rrf" not in rf_devices:
-        raise spicerun.MeasurementError("noise_rf: no contribution of the source resistor")
-    s_source_rf = rf_devices["onoise_rrf"] ** 2
-    f_rf = rf_noise["onoise_spectrum"][0] ** 2 / s_source_rf
+    source = [name for name in rf_devices if name.split(".")[1:] == ["xdrive", "rrf"]]
+    if len(source) != 1:
+        raise spicerun.MeasurementError("noise_rf: no single contribution of the source resistor")
+    f_rf = rf_noise["onoise_spectrum"][0] ** 2 / rf_devices[source[0]] ** 2
     g_rf = rf_noise["onoise_spectrum"][0] / rf_noise["inoise_spectrum"][0] / SENSE_OHM
 
-    result = noise_figure(f_rf, g_rf, zt, zbb, s_ota_held, ng_held, s_if_rest)
+    if_figures = spicerun.run(spicerun.compose(env, set_param(if_deck, "zbb", zbb), root),
+                              folder, "noise_if")
+    zt = spicerun.need(if_figures, "zt_ohm", "noise_if")
+    if_devices = spicerun.noise_devices(spicerun.read_raw(folder / "noise_if.raw"))
+    paths = {name: path_of(name) for name in if_devices}
+    s_if = sum(v * v for k, v in if_devices.items() if paths[k][:1] == [CHANNEL])
+    s_core = sum(v * v for k, v in if_devices.items() if paths[k][:2] == [CHANNEL, CORE])
+
+    result = noise_figure(f_rf, g_rf, zt, s_if, s_core)
     print("nf_db = %.4f (estimate from .noise)" % result["nf_db"])
     print("nf_dsb_db = %.4f (estimate from .noise)" % result["nf_dsb_db"])
     print("zbb_ohm = %.2f" % zbb)
-    print("ota_share = %.4f" % result["ota_share"])
-    print("ng_switching = %.3f" % result["ng_switching"])
-    print("ng_held = %.3f" % ng_held)
+    print("if_share = %.4f" % result["if_share"])
+    print("core_share = %.4f" % result["core_share"])
+    print("ng_switching = %.3f" % (1 + zt / zbb))
     print("f_rf_db = %.3f" % (10 * math.log10(f_rf)))
     print("g_rf_ms = %.3f" % (1e3 * g_rf))
     print("zt_ohm = %.1f" % zt)

@@ -1,29 +1,23 @@
-eupra mixer switch on-resistance, lo held static
+eupra mixer switch on-resistance at the held operating point
+.include $ROOT/cells/eupra.spice
+.include $ROOT/benches/drive.sp
+
+* lo held with lo_p high, so the switch from mix_p to bbp conducts
+xdut rf_in lo_p lo_n if_p if_n ibias trim4 trim3 trim2 trim1 trim0 vdd 0 eupra
+xdrive rf_in lo_p lo_n if_p if_n ibias trim4 trim3 trim2 trim1 trim0 vdd
++ 0 vdd 0 vdd 0 0 0 0 eupra_drive
 vdd vdd 0 {vdd}
 
-* lo held with lo_p high, so lop drives xm1 on
-vlop lop_drive 0 {vdd}
-vlon lon_drive 0 0
-rlop lop_drive lo_p 100
-rlon lon_drive lo_n 100
-
-* channel at vcm plus the dac lift
-vbp bbp 0 0.48
-vbn bbn 0 0.48
-
-* test current through the coupling capacitor into the switch node
-iprobe 0 sp dc 0 ac 1m
-rsp sp 0 1meg
-rsn sn 0 1meg
-
-xlobuf lo_p lo_n lop lon vdd 0 eupra_lobuf
-xmixer sp sn lop lon bbp bbn 0 eupra_mixer
+* test current into the switch's coupling side, taken by the tia's virtual ground
+iprobe 0 xdut.mix_p dc 0 ac 1m
 
 .control
 set num_threads=1
-save bbp xmixer.xp i(vbp)
+op
+let channel_v = v(xdut.bbp)
+echo "channel_v = $&channel_v"
 ac lin 3 0.9meg 1.1meg
-let rswitch = abs(real((v(xmixer.xp)-v(bbp))/i(vbp)))
+let rswitch = abs(real(v(xdut.mix_p) - v(xdut.bbp)) / 1m)
 meas ac ron_ohm find rswitch at=1meg
 .endc
 .end

@@ -1,27 +1,14 @@
 eupra startup: supply ramp, and a start from both outputs at vdd, code 11111, lo held
 .include $ROOT/cells/eupra.spice
+.include $ROOT/benches/drive.sp
 
+* lo held in one phase and code 11111, both following the supply
 xdut rf_in lo_p lo_n if_p if_n ibias trim4 trim3 trim2 trim1 trim0 vdd 0 eupra
+xdrive rf_in lo_p lo_n if_p if_n ibias trim4 trim3 trim2 trim1 trim0 vdd
++ 0 vdd 0 vdd vdd vdd vdd vdd eupra_drive
 
 * supply: dc for the reference point, a 1 us ramp in the first transient
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-vref vref 0 {vdd}
-iib vref ibias 20u
-rib vref ibias 1meg
-rrf rf_in 0 50
-
-* lo held in one phase, code 11111, both following the supply
-rlop vdd lo_p 100
-rlon 0 lo_n 100
-rt4 vdd trim4 1k
-rt3 vdd trim3 1k
-rt2 vdd trim2 1k
-rt1 vdd trim1 1k
-rt0 vdd trim0 1k
-
-cifp if_p 0 1p
-cifn if_n 0 1p
-rif if_p if_n 20k
 
 * bench switches that hold both outputs at vdd until 100 ns in the second transient
 vforce force 0 {vdd}

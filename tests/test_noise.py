@@ -14,43 +14,51 @@ def source_psd(g_rf, zt):
 
 
 def test_noiseless_channel_is_three_db_single_sideband():
-    result = noise.noise_figure(1.0, 20e-3, 2400, 600, 0.0, 1.0, 0.0)
+    result = noise.noise_figure(1.0, 20e-3, 2400, 0.0, 0.0)
     assert result["nf_dsb_db"] == pytest.approx(0.0, abs=1e-9)
     assert result["nf_db"] == pytest.approx(10 * math.log10(2), abs=1e-9)
 
 
 def test_if_noise_equal_to_the_source_adds_one():
     s_source = source_psd(20e-3, 2400)
-    result = noise.noise_figure(2.0, 20e-3, 2400, 600, 0.0, 1.0, s_source)
+    result = noise.noise_figure(2.0, 20e-3, 2400, s_source, 0.0)
     assert result["nf_dsb_db"] == pytest.approx(10 * math.log10(3), rel=1e-9)
+    assert result["if_share"] == pytest.approx(1 / 3)
 
 
-def test_ota_noise_takes_the_switching_noise_gain():
+def test_source_noise_known_answer():
+    # 20 mS through 2/pi and 2.4 kohm is 30.56 V/V, and 2 x 30.56^2 x 4.004e-21 x 50 = 3.739e-16 V2/Hz
+    assert source_psd(20e-3, 2400) == pytest.approx(3.7387e-16, rel=1e-3)
+    half = noise.noise_figure(1.0, 20e-3, 2400, 3.7387e-16, 0.0)
+    assert half["nf_dsb_db"] == pytest.approx(10 * math.log10(2), abs=1e-3)
+
+
+def test_core_share_of_the_if_noise():
     s_source = source_psd(20e-3, 2400)
-    # zbb equal to the transresistance doubles the noise gain, so four times the power
-    result = noise.noise_figure(1.0, 20e-3, 2400, 2400, s_source, 1.0, 0.0)
-    assert result["ng_switching"] == pytest.approx(2.0)
-    assert result["nf_dsb_db"] == pytest.approx(10 * math.log10(5), rel=1e-9)
-    assert result["ota_share"] == pytest.approx(0.8)
-
-
-def test_held_noise_gain_divides_out():
-    s_source = source_psd(20e-3, 2400)
-    low = noise.noise_figure(1.0, 20e-3, 2400, 2400, s_source, 1.0, 0.0)
-    high = noise.noise_figure(1.0, 20e-3, 2400, 2400, 4 * s_source, 2.0, 0.0)
-    assert low["nf_dsb_db"] == pytest.approx(high["nf_dsb_db"])
+    result = noise.noise_figure(1.0, 20e-3, 2400, s_source, 0.5 * s_source)
+    assert result["if_share"] == pytest.approx(0.5)
+    assert result["core_share"] == pytest.approx(0.25)
 
 
 @pytest.mark.parametrize("bad", [0.0, -1.0, float("nan"), float("inf")])
 def test_non_positive_figures_fail(bad):
     with pytest.raises(spicerun.MeasurementError):
-        noise.noise_figure(1.0, 20e-3, 2400, bad, 0.0, 1.0, 0.0)
+        noise.noise_figure(1.0, 20e-3, bad, 0.0, 0.0)
+    with pytest.raises(spicerun.MeasurementError):
+        noise.noise_figure(bad, 20e-3, 2400, 0.0, 0.0)
 
 
-def test_leaf_of_device_names():
-    assert noise.leaf_of("onoise.m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt") == "xota"
-    assert noise.leaf_of("onoise_r.xtiafb.xr1.rbody") == "xtiafb"
-    assert noise.leaf_of("onoise_rif") is None
+@pytest.mark.parametrize("bad", [-1e-15, float("nan")])
+def test_negative_noise_fails(bad):
+    with pytest.raises(spicerun.MeasurementError):
+        noise.noise_figure(1.0, 20e-3, 2400, bad, 0.0)
+
+
+def test_instance_path_of_device_names():
+    assert noise.path_of("onoise.m.xdut.xcore.xota.xinp.msky130_fd_pr__pfet_01v8_lvt") == [
+        "xdut", "xcore", "xota", "xinp"]
+    assert noise.path_of("onoise_r.xdrive.rrf") == ["xdrive"]
+    assert noise.path_of("onoise_rif") == []
 
 
 def test_device_totals_leave_components_out():

@@ -217,6 +217,18 @@ def test_channel_trims_at_27c_whatever_the_corner(tmp_path):
     assert values["trimmed_mv"] == pytest.approx(abs(-0.4 - 1.34 + 0.9) + 0.3, abs=0.01)
 
 
+def test_lo_running_known_answer(tmp_path):
+    # the stand-in's phase term averages out with the lo running, so code 13 leaves -0.4 mV,
+    # and 125 C and 1.62 V add 1.96 and -0.9 mV
+    result = run_search(tmp_path, extra=["--lo-running"])
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["running_trimmed_mv", "running_untrimmed_mv", "code", "residual_mv"]
+    assert values["code"] == 13
+    assert values["running_trimmed_mv"] == pytest.approx(0.66, abs=0.01)
+    assert values["running_untrimmed_mv"] == pytest.approx(5.16, abs=0.01)
+
+
 def test_missing_header_fails(tmp_path):
     result = run_search(tmp_path, header="trim_header_absent.spice")
     assert result.returncode != 0

@@ -15,6 +15,10 @@ TRIM_VDD = 1.8
 PHASES = ("lo_p_high", "lo_n_high")
 COMMON_MODE = 0.45
 COMMON_MODE_RANGE = 0.3
+LO_FREQUENCY = 2.45e9
+LO_EDGE = 50e-12
+LO_CYCLES = 300
+LO_AVERAGED = 100
 
 # lines that void a step: errors, aborted analyses, a missing vector, and
 # the transient fallback, because a transient op can settle a latched state
@@ -154,27 +158,48 @@ class Channel:
         self.vdd = vdd
 
     def offset(self, code, phase):
-        vdd = self.vdd
-        lo_p, lo_n = (vdd, 0.0) if phase == PHASES[0] else (0.0, vdd)
-        commands = [
-            f"option temp={self.temp:g}",
-            f"alter vsupply dc = {vdd:g}",
+        lo_p, lo_n = (self.vdd, 0.0) if phase == PHASES[0] else (0.0, self.vdd)
+        analysis = [
             f"alter vlo_p dc = {lo_p:g}",
             f"alter vlo_n dc = {lo_n:g}",
-        ]
-        for bit in range(BITS):
-            level = vdd if code >> bit & 1 else 0.0
-            commands.append(f"alter vtrim{bit} dc = {level:g}")
-
-        # old plots go first, so that a failed op cannot leave a stale offset
-        commands += [
             "destroy all",
             "op",
             "let offset = v(if_p) - v(if_n)",
             "let common = (v(if_p) + v(if_n)) / 2",
-            "print offset",
-            "print common",
         ]
+        return self.measure(code, analysis, phase)
+
+    def running_offset(self, code):
+        """Differential output with the lo running, averaged over its last cycles."""
+        vdd = self.vdd
+        period = 1 / LO_FREQUENCY
+        high = period / 2 - LO_EDGE
+        stop = LO_CYCLES * period
+        start = (LO_CYCLES - LO_AVERAGED) * period
+        analysis = [
+            f"alter @vlo_p[pulse] = [ 0 {vdd:g} 0 {LO_EDGE:g} {LO_EDGE:g} {high:g} {period:g} ]",
+            f"alter @vlo_n[pulse] = [ {vdd:g} 0 0 {LO_EDGE:g} {LO_EDGE:g} {high:g} {period:g} ]",
+            "destroy all",
+            f"tran 10p {stop:g}",
+            "let difference = v(if_p) - v(if_n)",
+            "let middle = (v(if_p) + v(if_n)) / 2",
+            f"meas tran mean_difference avg difference from={start:g} to={stop:g}",
+            f"meas tran mean_middle avg middle from={start:g} to={stop:g}",
+            "let offset = mean_difference",
+            "let common = mean_middle",
+        ]
+        return self.measure(code, analysis, "lo running")
+
+    def measure(self, code, analysis, phase):
+        """Sets the condition and the code, runs the analysis and reads offset and common."""
+        vdd = self.vdd
+        commands = [f"option temp={self.temp:g}", f"alter vsupply dc = {vdd:g}"]
+        for bit in range(BITS):
+            level = vdd if code >> bit & 1 else 0.0
+            commands.append(f"alter vtrim{bit} dc = {level:g}")
+
+        # old plots go first, so that a failed analysis cannot leave a stale offset
+        commands += analysis + ["print offset", "print common"]
         step = f"code {code:05b}, {phase}, {self.temp:g} C, {vdd:g} V"
         text = self.session.run(commands, step)
         value = parse_value(text, "offset") * 1e3
@@ -193,32 +218,29 @@ class Channel:
         return sum(self.offset(code, phase) for phase in PHASES) / len(PHASES)
 
 
-def write_deck(path, header, netlist, channel):
+def write_deck(path, header, netlist, channel, drive):
     vdd = TRIM_VDD
+    period = 1 / LO_FREQUENCY
+    high = period / 2 - LO_EDGE
+    codes = " ".join(f"trim{bit}_source" for bit in reversed(range(BITS)))
     lines = [
         "eupra offset trim",
         f".include {header}",
         f".include {netlist}",
         f".include {channel}",
+        f".include {drive}",
         "xdut rf_in lo_p lo_n if_p if_n ibias trim4 trim3 trim2 trim1 trim0 vdd vss eupra",
+        "xdrive rf_in lo_p lo_n if_p if_n ibias trim4 trim3 trim2 trim1 trim0 vdd",
+        f"+ rf_source lo_p_source lo_n_source {codes} eupra_drive",
         f"vsupply vdd 0 {vdd:g}",
         "vground vss 0 0",
         "vrf rf_source 0 0",
-        "rrf rf_source rf_in 50",
-        f"vlo_p lo_p_source 0 {vdd:g}",
-        "rlo_p lo_p_source lo_p 100",
-        "vlo_n lo_n_source 0 0",
-        "rlo_n lo_n_source lo_n 100",
-        "iref 0 ibias 20u",
-        "rref ibias 0 1meg",
-        "cif_p if_p 0 1p",
-        "cif_n if_n 0 1p",
-        "rload if_p if_n 20k",
+        f"vlo_p lo_p_source 0 dc {vdd:g} pulse(0 {vdd:g} 0 {LO_EDGE:g} {LO_EDGE:g} {high:g} {period:g})",
+        f"vlo_n lo_n_source 0 dc 0 pulse({vdd:g} 0 0 {LO_EDGE:g} {LO_EDGE:g} {high:g} {period:g})",
     ]
     for bit in range(BITS):
         level = vdd if MIDSCALE >> bit & 1 else 0.0
         lines.append(f"vtrim{bit} trim{bit}_source 0 {level:g}")
-        lines.append(f"rtrim{bit} trim{bit}_source trim{bit} 1k")
     lines.append(".end")
     with open(path, "w") as deck:
         deck.write("\n".join(lines) + "\n")
@@ -231,12 +253,19 @@ def environment(name):
     return value
 
 
-def trim(channel, temp, vdd):
+def trim(channel, temp, vdd, running=False):
     channel.condition(TRIM_TEMP, TRIM_VDD)
     code = search_code(channel.mean_offset)
     residual = channel.worst_offset(code)
 
     channel.condition(temp, vdd)
+    if running:
+        return {
+            "running_trimmed_mv": abs(channel.running_offset(code)),
+            "running_untrimmed_mv": abs(channel.running_offset(MIDSCALE)),
+            "code": code,
+            "residual_mv": residual,
+        }
     return {
         "trimmed_mv": channel.worst_offset(code),
         "untrimmed_mv": channel.worst_offset(MIDSCALE),
@@ -248,7 +277,10 @@ def trim(channel, temp, vdd):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--channel", default="cells/eupra.spice")
+    parser.add_argument("--drive", default="benches/drive.sp")
     parser.add_argument("--ngspice", default="ngspice")
+    parser.add_argument("--lo-running", action="store_true",
+                        help="measure the trimmed channel with the lo running instead of held")
     args = parser.parse_args(argv)
 
     try:
@@ -258,27 +290,26 @@ def main(argv=None):
         temp = float(environment("SIGNOFF_TEMP"))
         vdd = float(environment("SIGNOFF_VDD"))
         channel_file = os.path.abspath(args.channel)
-        for path in (header, netlist, channel_file):
+        drive_file = os.path.abspath(args.drive)
+        for path in (header, netlist, channel_file, drive_file):
             if not os.path.isfile(path):
                 raise TrimError(f"missing file {path}")
 
         os.makedirs(folder, exist_ok=True)
         deck = os.path.join(folder, "trim.sp")
-        write_deck(deck, header, netlist, channel_file)
+        write_deck(deck, header, netlist, channel_file, drive_file)
         with open(os.path.join(folder, "trim.log"), "w") as log:
             session = Session(args.ngspice, deck, log)
             try:
-                figures = trim(Channel(session), temp, vdd)
+                figures = trim(Channel(session), temp, vdd, args.lo_running)
             finally:
                 session.close()
     except (TrimError, OSError, ValueError) as error:
         print(f"trim search failed: {error}", file=sys.stderr)
         return 1
 
-    print(f"trimmed_mv = {figures['trimmed_mv']:.4f}")
-    print(f"untrimmed_mv = {figures['untrimmed_mv']:.4f}")
-    print(f"code = {figures['code']}")
-    print(f"residual_mv = {figures['residual_mv']:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value}" if name == "code" else f"{name} = {value:.4f}")
     return 0
 
 
