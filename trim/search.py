@@ -193,7 +193,11 @@ class Channel:
     def measure(self, code, analysis, phase):
         """Sets the condition and the code, runs the analysis and reads offset and common."""
         vdd = self.vdd
-        commands = [f"option temp={self.temp:g}", f"alter vsupply dc = {vdd:g}"]
+        commands = [
+            f"option temp={self.temp:g}",
+            f"alter vsupply dc = {vdd:g}",
+            f"alter @v.xdrive.vreference[dc] = {vdd:g}",
+        ]
         for bit in range(BITS):
             level = vdd if code >> bit & 1 else 0.0
             commands.append(f"alter vtrim{bit} dc = {level:g}")
