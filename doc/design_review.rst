@@ -143,4 +143,129 @@ Second review
      - The core is to be drawn as one cell holding the mixer quad, ota, cmfb and DAC with their
        interconnect, keeping the cmfb break port, and its extracted netlist used in the channel
        benches.
-     - pending: comes with the layout.
+     - The core, eupra_core, holds the mixer quad, ota, cmfb, tia feedback and DAC with their
+       interconnect, the channel instantiates it, and it is drawn, compared and extracted.
+     - signoff/eupra_core.toml (DRC, LVS and a row on the core alone); every channel bench runs on
+       the extracted core.
+
+Review of the core plan
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - Opening the strap between if_p and fb_p takes C_f in series with the input node, about
+       5 pF, off each ota output, so a loop with 45 degrees reads 72 to 80. The cmfb strap has the
+       same defect with the load gates.
+     - serious
+     - No bench opens a strap. The loop bench inserts Middlebrook's double injection at both
+       strap pairs of the core (fb_p to if_p, fb_n to if_n, cmc_ota to cmc_cmfb).
+     - loop bench, rows ota_pm_dm and ota_pm_cm at every corner; tests/test_loop.py runs the
+       bench's own injection and margin arithmetic on two-pole loops of known margin.
+   * - C2
+     - The common-mode margin read 52.5 degrees at ff, 1.62 V, 125 C with passives low, a
+       crossing that CI never ran.
+     - serious
+     - The cmfb was mended there (design failures), and that crossing runs in CI.
+     - rows crossing_pm_dm, crossing_pm_cm, crossing_startup and crossing_startup_cm on ff_cold
+       at 125 C and 1.62 V.
+   * - C3
+     - With about 380 extracted fingers the longest run becomes 8 to 16 minutes and a whole run 80
+       to 160 CPU minutes.
+     - serious
+     - Few, wide fingers everywhere but the switches, the first extracted gain run timed, faults
+       aimed at short benches and at LVS.
+     - the timed extracted gain run and the whole CI time, in the results section of the README.
+   * - C4
+     - lobuf spends two to three times the CV2f of its load, so the power margin covers about
+       40 fF a line.
+     - moderate
+     - lobuf's cost per femtofarad was measured and its power recovered (design failures); the
+       extracted LO lines load it in every channel run.
+     - row supply_power at tt on the extracted core.
+   * - C5
+     - The net between each coupling MIM and its switches lies inside the core.
+     - minor
+     - mix_p and mix_n are core ports.
+     - ron bench at every corner, at the held operating point, on the extracted core; row
+       switch_ron.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The ota's input offset reaches the output with gain 1.0 held and 3.09 with the lo running,
+       while the DAC step is the same in both, so a held-mixer trim leaves about twice the ota
+       offset with the lo running. The gain bench's offset_lo_mv is a nominal figure.
+     - serious
+     - The specification's held-mixer trim and rows stay. The trim search can finish with two
+       lo-running transients at the chosen code and at half scale, and the trim procedure no
+       longer claims a noise gain of one in operation.
+     - offset_lo bench, rows offset_lo_running (at most 8 mV) and offset_lo_running_untrimmed
+       over 10 mismatch samples at tt; tests/test_trim.py holds the lo-running figures on a
+       stand-in with a known answer.
+   * - D2
+     - The cmfb error pair ran in triode at ss_hot and ss_hot_rc (0.099 V across it against a
+       Vdsat of 0.161 V).
+     - serious
+     - The cmfb was redrawn for saturation margin at every corner and crossing (design failures).
+     - headroom bench at every corner; loop, startup and lostop rows, output_cm_mismatch over
+       mismatch samples.
+   * - D3
+     - Extra capacitance on the lo lines costs about 16 uW per fF, and lobuf drew 5.1 mA against
+       3.0 mA, partly shoot-through.
+     - serious
+     - lobuf's power recovered (design failures), its cost per femtofarad recorded.
+     - row supply_power at tt on the extracted core.
+   * - D4
+     - With both lo inputs low every switch is off even without the equal-input detector, so the
+       lo-stopped rows could not fail; with both high and no detector the output moved 161 mV.
+     - serious
+     - The lostop bench runs both equal states and judges the switch gates in each.
+     - rows lo_stopped_cm, lo_stopped_offset, lo_stopped_high_cm and lo_stopped_high_offset over
+       5 mismatch samples, lo_stopped_gate_low and lo_stopped_gate_high at every corner.
+   * - D5
+     - The bias mirrors sat at or below Vdsat because the lvt cascodes' gates sat on ibias.
+     - moderate
+     - A proper cascode bias (design failures).
+     - headroom bench at every corner.
+   * - Drive
+     - The trim deck tied ibias's 1 Mohm to ground while every other bench put it across the
+       source.
+     - minor
+     - One port-drive file (benches/drive.sp) that every channel deck and the trim search include.
+     - every channel bench.
+   * - Ron
+     - The ron bench held the channel at 0.48 V while the held operating point sat at 0.427 V at
+       ss_hot and 0.519 V at ff_cold.
+     - minor
+     - The ron bench drives a test current into the core's mix_p port at the channel's own held
+       operating point.
+     - ron bench at every corner; it prints channel_v.
+   * - S11
+     - The s11 bench fed the V-I stage from an ideal 20 uA instead of the bias block.
+     - minor
+     - The s11 bench drives the whole channel through the port drive.
+     - s11 row at every corner.
+   * - Setup
+     - On a fresh machine the README's test command failed with 'No module named pytest'.
+     - minor
+     - The test command (make test) builds its own environment from requirements.txt, and .ci/run
+       calls it.
+     - .ci/run on a fresh clone with an empty HOME.
