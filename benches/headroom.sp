@@ -42,16 +42,17 @@ let bias_margin_v = (bias_margin_v + margin_mirrorvcm - abs(bias_margin_v - marg
 let bias_margin_v = (bias_margin_v + margin_sourcediode - abs(bias_margin_v - margin_sourcediode)) / 2
 let bias_margin_v = (bias_margin_v + margin_sourcevcm - abs(bias_margin_v - margin_sourcevcm)) / 2
 
-* Devices inside the core are named only in the schematic, so the core is judged by its nets.
-let cmfb_sense_vsd = v(xdut.xcore.xcmfb.tails) - v(xdut.cmc)
-let cmfb_ref_vsd = v(xdut.xcore.xcmfb.tailr) - v(xdut.xcore.xcmfb.ref)
+* The extracted core renumbers its devices and flattens its nets, so the core is judged by nets
+* named as the extraction names them.
+let cmfb_sense_vsd = v(xdut.xcore.xcmfb_tails) - v(xdut.cmc)
+let cmfb_ref_vsd = v(xdut.xcore.xcmfb_tailr) - v(xdut.xcore.xcmfb_ref)
 let cmfb_pair_vsd_v = (cmfb_sense_vsd + cmfb_ref_vsd - abs(cmfb_sense_vsd - cmfb_ref_vsd)) / 2
-let tail_vsd_v = v(vdd) - v(xdut.xcore.xota.tm)
-let tail_cascode_vsd_v = v(xdut.xcore.xota.tm) - v(xdut.xcore.xota.tail)
-let pair_p_vsd = v(xdut.xcore.xota.tail) - v(xdut.xcore.xota.x1p)
-let pair_n_vsd = v(xdut.xcore.xota.tail) - v(xdut.xcore.xota.x1n)
+let tail_vsd_v = v(vdd) - v(xdut.xcore.xota_tm)
+let tail_cascode_vsd_v = v(xdut.xcore.xota_tm) - v(xdut.xcore.xota_tail)
+let pair_p_vsd = v(xdut.xcore.xota_tail) - v(xdut.xcore.xota_x1p)
+let pair_n_vsd = v(xdut.xcore.xota_tail) - v(xdut.xcore.xota_x1n)
 let input_pair_vsd_v = (pair_p_vsd + pair_n_vsd - abs(pair_p_vsd - pair_n_vsd)) / 2
-let load_vds_v = (v(xdut.xcore.xota.x1p) + v(xdut.xcore.xota.x1n) - abs(v(xdut.xcore.xota.x1p) - v(xdut.xcore.xota.x1n))) / 2
+let load_vds_v = (v(xdut.xcore.xota_x1p) + v(xdut.xcore.xota_x1n) - abs(v(xdut.xcore.xota_x1p) - v(xdut.xcore.xota_x1n))) / 2
 let cmc_v = v(xdut.cmc)
 let vcm_v = v(xdut.vcm)
 

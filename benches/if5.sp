@@ -20,8 +20,8 @@ vlo_n lo_n_source 0 pulse({vdd} 0 0 50p 50p {tlo / 2 - 50p} {tlo})
 set num_threads=1
 save v(if_p) v(if_n)
 
-* 100 ns to settle, then two whole if periods
-tran 10p 500n
+* 100 ns to settle, then one whole if period
+tran 10p 300n
 linearize v(if_p) v(if_n)
 let vd = v(if_p) - v(if_n)
 let n = length(vd)

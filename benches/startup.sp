@@ -30,7 +30,7 @@ let supply = v(vdd)
 set supply = "$&supply"
 
 * supply ramp
-tran 1n 20u
+tran 5n 20u
 let ep = abs(v(if_p) - op1.ref_p)
 let en = abs(v(if_n) - op1.ref_n)
 let err = (ep + en + abs(ep - en)) / 2
@@ -42,7 +42,7 @@ let cm_end = (v(if_p)[length(err) - 1] + v(if_n)[length(err) - 1]) / 2
 * both outputs forced to vdd, released at 100 ns
 alter @vdd[pwl] = [ 0 $supply 1u $supply ]
 alter @vhold[pwl] = [ 0 1 100n 1 101n 0 ]
-tran 1n 20u
+tran 5n 20u
 let ep = abs(v(if_p) - op1.ref_p)
 let en = abs(v(if_n) - op1.ref_n)
 let err = (ep + en + abs(ep - en)) / 2

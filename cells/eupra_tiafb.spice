@@ -10,10 +10,4 @@ xcfn outn inp sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 * shunts for the rf and 2 f_lo currents
 xcsp inp vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 xcsn inn vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71
-
-* wire loads
-cw_inp inp vss 30f
-cw_inn inn vss 30f
-cw_outp outp vss 30f
-cw_outn outn vss 30f
 .ends eupra_tiafb

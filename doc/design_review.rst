@@ -214,9 +214,9 @@ Review of the first cut
        while the DAC step is the same in both, so a held-mixer trim leaves about twice the ota
        offset with the lo running. The gain bench's offset_lo_mv is a nominal figure.
      - serious
-     - The specification's held-mixer trim and rows stay. The trim search can finish with two
-       lo-running transients at the chosen code and at half scale, and the trim procedure no
-       longer claims a noise gain of one in operation.
+     - The specification's held-mixer trim and rows stay. The trim search can finish with a
+       lo-running transient at the chosen code, and the trim procedure no longer claims a noise
+       gain of one in operation.
      - offset_lo bench, rows offset_lo_running (at most 8 mV) and offset_lo_running_untrimmed
        over 10 mismatch samples at tt; tests/test_trim.py holds the lo-running figures on a
        stand-in with a known answer.

@@ -452,13 +452,10 @@ class Core:
 
 # floorplan
 
-# dac array, point-symmetric about its centre: the lower half is the upper half turned
-# about the centre, with the lone lsb unit opposite a dummy
-DAC_UPPER = ["ERGDERGE", "RGECRGED", "GERDGERG", "ERGABCDR"]
-DAC_GROUPS = {
-    "A": "xdac/xunit0_", "B": "xdac/xunit1_", "C": "xdac/xunit2_", "D": "xdac/xunit3_",
-    "E": "xdac/xunit4_", "R": "xdac/xref",
-}
+# dac array of wide units, point-symmetric about its centre: the lower row is the upper row
+# turned about the centre, with the lone unit of bit 2 opposite a dummy
+DAC_WIDE = ["ERGDCGRE", "ERGXDGRE"]
+DAC_GROUPS = {"C": "xdac/xunit2_", "D": "xdac/xunit3_", "E": "xdac/xunit4_", "R": "xdac/xref"}
 
 # spines across the bus from left to right, unlisted nets at the star; a blank is a free slot
 BUS = [
@@ -476,21 +473,24 @@ FIRST_TRACKS = ["lop", "lon"]
 
 
 def dac_rows(c):
-    lower = ["".join(reversed(r)).replace("A", "X") for r in reversed(DAC_UPPER)]
     taken = {}
     rows = []
-    for pattern in DAC_UPPER + lower:
+    for pattern in DAC_WIDE:
         units = []
         for letter in pattern:
             k = taken.get(letter, 0)
             taken[letter] = k + 1
             if letter == "X":
-                units.append(c.dummy("xdac/xunit0_0"))
+                units.append(c.dummy("xdac/xunit4_0"))
             elif letter == "G":
-                units.append(c.segment("xdac/xdiode", (k + 1, 16)))
+                units.append(c.segment("xdac/xdiode", (k + 1, 4)))
             else:
                 units.append(c.segment(DAC_GROUPS[letter] + str(k)))
-        rows.append((units[3::-1] + [c.dummy("xdac/xunit0_0")], units[4:] + [c.dummy("xdac/xunit0_0")]))
+        rows.append((units[3::-1] + [c.dummy("xdac/xunit4_0")], units[4:] + [c.dummy("xdac/xunit4_0")]))
+
+    # narrow units of the two lowest bits, one unit of bit 1 on each side
+    rows.append(([c.segment("xdac/xunit1_0"), c.segment("xdac/xunit0_0"), c.dummy("xdac/xunit0_0")],
+                 [c.segment("xdac/xunit1_1"), c.dummy("xdac/xunit0_0"), c.dummy("xdac/xunit0_0")]))
     return rows
 
 

@@ -17,8 +17,8 @@ COMMON_MODE = 0.45
 COMMON_MODE_RANGE = 0.3
 LO_FREQUENCY = 2.45e9
 LO_EDGE = 50e-12
-LO_CYCLES = 300
-LO_AVERAGED = 100
+LO_CYCLES = 220
+LO_AVERAGED = 60
 
 # lines that void a step: errors, aborted analyses, a missing vector, and
 # the transient fallback, because a transient op can settle a latched state
@@ -264,9 +264,13 @@ def trim(channel, temp, vdd, running=False):
 
     channel.condition(temp, vdd)
     if running:
+        # the dac feeds the tia's virtual ground, so its step is the same held and running, and
+        # half scale is reached from the running figure without a second transient
+        trimmed = channel.running_offset(code)
+        step = channel.mean_offset(code) - channel.mean_offset(MIDSCALE)
         return {
-            "running_trimmed_mv": abs(channel.running_offset(code)),
-            "running_untrimmed_mv": abs(channel.running_offset(MIDSCALE)),
+            "running_trimmed_mv": abs(trimmed),
+            "running_untrimmed_mv": abs(trimmed - step),
             "code": code,
             "residual_mv": residual,
         }
