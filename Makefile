@@ -38,7 +38,7 @@ ci:
 	bash .ci/run
 
 CROSSINGS := ff_hot_low ff_hot_low_rc ss_cold_rc ff_cold_rc ss_hot_high
-CROSSING_BENCHES := loop startup s11 ron lostop noise
+CROSSING_BENCHES := loop startup s11 ron lostop noise headroom
 
 # the corner crossings outside CI, recorded in doc/crossings.rst
 crossings: $(PYTHON) layout

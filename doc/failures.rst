@@ -149,3 +149,78 @@ low and a noise figure of 27 dB. The .noise now runs first.
 
 The first gain bench stepped at 2 ps, and one zero-IF transient took 200 s at tt. It now steps
 at 10 ps (40 points an LO period), which took 60 to 70 s.
+
+Short OTA tail with a long diode
+--------------------------------
+
+The first step toward fewer fingers was a tail of l = 0.5 um (w = 400, nf = 16) mirrored from a
+diode of the same length. The diode sat at about 1.1 V of source-drain voltage and the tail at
+0.38 V, so channel-length modulation cut the tail to 685 uA instead of 790 and moved the output
+common mode to 0.559 V at tt. Fix: a tail of l = 1 um and a bias diode of l = 1 um cascoded on
+the tail cascode's gate line, so both sit at the same source-drain voltage.
+
+Common-mode loop inverted at ss_cold
+------------------------------------
+
+With the l = 1 um tail of 32 fingers and cascodes of l = 0.35, 0.5 or 1 um, the common-mode loop
+at ss_cold had a phase of -180 degrees at dc (loop bench, pm_cm_deg = 0). The tail's output
+impedance at ss_cold headroom is too low, so the positive loop inside the OTA (the input common
+mode follows the outputs through R_f, the tail current follows the input common mode) exceeded
+unity. Fix: the resistors that return the output common mode to the first stage were halved
+(l = 77 to 38.5 um), which gives 86 to 92 degrees, at a cost of the common-mode dc loop gain
+(36 to 29 dB) and about 1.7 dB of differential loop gain at tt.
+
+CMFB error pair in triode
+-------------------------
+
+Tying the pair's bodies to vdd alone left its source-drain voltage at 0.111 V against a Vdsat of
+0.163 V at ff, 1.62 V, 125 C. First-stage loads of w = 200 um lowered cmc from 0.706 to 0.571 V
+and raised it to 0.227 V; a pair of l = 1 um and the new vcm raised it to 0.344 V there, and
+0.43 V or more at the five corners. The headroom bench prints it at every corner.
+
+Output common mode over mismatch, closed
+----------------------------------------
+
+After the loop fix above the output common mode read 0.398 V at ss_hot_rc and 0.501 V at
+ff_cold with the mixer held (attempt 4), because vcm = vdd/4 moves 45 mV over the supply range.
+A first vcm of vdd/6 plus an ibias share through the divider put ss_cold at 0.449 V and inverted
+the ss_cold common-mode loop once more (attempt 5). The kept vcm is 2/13 of vdd plus a 5 uA share
+of ibias through the divider: the resistors run high where the supply is low (ss_hot_rc) and low
+where it is high (ff_cold), so the two terms cancel at the window's ends. The CMFB output diodes
+(w = 41.9 um) set the systematic common-mode error; 42.2 um put ss_hot at 0.3995 V. Ten mismatch
+samples now give 0.445 to 0.475 V at tt, 0.437 to 0.467 V at ss_hot_rc and 0.456 to 0.485 V at
+ff_cold on the schematic (sigma 11 mV), and the row output_cm_mismatch is met.
+
+Bias cascodes without headroom
+------------------------------
+
+A 10.5 kohm shift resistor and a 20 uA vcm source diode of w = 16, l = 4 um put the bias
+cascodes at -0.009 and -0.024 V of margin at ss_cold and the vcm leg at -0.166 V. Fix: a
+6.3 kohm shift resistor, cascodes of w = 32 um and a source diode of w = 40, l = 2 um.
+
+Extracted core slower than planned
+----------------------------------
+
+The first drawn core held 442 devices, 43 of them dummies and 63 of them DAC unit fingers, and
+the three-copy zero-IF transient took 18.2 minutes at tt on it, against about 3.5 minutes on the
+schematic, on a loaded machine. A 40-cycle scratch transient of one channel spent 4.9 times as
+long in device evaluation as the schematic, for the same time points. Fix: the DAC's upper bits
+take units four times wider (18 unit fingers instead of 63, the mirror input four wide fingers),
+which brought the core to 380 devices; the start-up transients step at 5 ns instead of 1 ns,
+the if5 transient covers one IF period after settling instead of two, and the LO-running
+offset takes one transient of 220 cycles a sample.
+
+MIM capacitance counted twice over capm
+---------------------------------------
+
+Magic's extraction counts met4 over met3 coupling (84 aF/um2) even where capm lies between the
+plates, which adds about 4 % to every MIM, 0.34 pF on each C_f. Drawing met4 as stripes only
+cut one such coupling from 104 to 86 fF, because the fringe term dominates, so the full plate
+was kept and the extracted figures carry the overcount.
+
+Layout rule slips
+-----------------
+
+Tap-ring licons near the li1 ends at the ring corners failed li.5 in both decks; the ring licons
+now stay inside the inner box. A MIM plate 1.34 um from met3 in the channel below failed capm.11
+in Magic; MIM plates now start 2.0 um above the row base.
