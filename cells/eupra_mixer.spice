@@ -1,21 +1,14 @@
 * passive mixer quad with its coupling capacitors
-.subckt eupra_mixer sp sn lop lon bbp bbn vss
+.subckt eupra_mixer sp sn lop lon mix_p mix_n bbp bbn vss
 
 * coupling, 0.5 pf resonates the t2 secondary leakage at the lo
-xc1 sp xp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xc2 sn xn sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xc1 sp mix_p sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xc2 sn mix_n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
-* switches, 21 ohm at ss_cold with the channel at 0.48 v
-xm1 xp lop bbp vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=13 as=14.5 pd=95.2 ps=106
-xm2 xn lop bbn vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=13 as=14.5 pd=95.2 ps=106
-xm3 xp lon bbn vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=13 as=14.5 pd=95.2 ps=106
-xm4 xn lon bbp vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=13 as=14.5 pd=95.2 ps=106
+* switches
+xm1 mix_p lop bbp vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.9 as=15.7 pd=101 ps=113
+xm2 mix_n lop bbn vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.9 as=15.7 pd=101 ps=113
+xm3 mix_p lon bbn vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.9 as=15.7 pd=101 ps=113
+xm4 mix_n lon bbp vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.9 as=15.7 pd=101 ps=113
 
-* wire estimates
-cw1 xp vss 20f
-cw2 xn vss 20f
-cw3 lop vss 25f
-cw4 lon vss 25f
-cw5 bbp vss 15f
-cw6 bbn vss 15f
 .ends eupra_mixer
