@@ -16,9 +16,9 @@ xgaten2p gated_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.
 * and lon cross: a crossing at the switch threshold lowers Z_bb and the noise figure fails at ss_hot,
 * while one far below it leaves dead time that costs gain at ss_cold.
 xmiddlepn middle_p gated_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmiddlepp middle_p gated_p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xmiddlepp middle_p gated_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmiddlenn middle_n gated_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmiddlenp middle_n gated_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xmiddlenp middle_n gated_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * weak cross-coupling keeps the phases complementary
 xcrosspn middle_p middle_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

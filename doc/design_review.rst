@@ -187,8 +187,9 @@ Review of the core plan
      - lobuf spends two to three times the CV2f of its load, so the power margin covers about
        40 fF a line.
      - moderate
-     - lobuf's cost per femtofarad was measured and its power recovered (design failures); the
-       extracted LO lines load it in every channel run.
+     - lobuf's cost was measured at 16.4 uW per fF a line at fixed sizes, and its power was
+       recovered to 18.10 mW for the channel at tt with the extracted lines (18.75 mW with 40 fF a
+       line more); the extracted LO lines load it in every channel run.
      - row supply_power at tt on the extracted core.
    * - C5
      - The net between each coupling MIM and its switches lies inside the core.
@@ -231,7 +232,8 @@ Review of the first cut
      - Extra capacitance on the lo lines costs about 16 uW per fF, and lobuf drew 5.1 mA against
        3.0 mA, partly shoot-through.
      - serious
-     - lobuf's power recovered (design failures), its cost per femtofarad recorded.
+     - lobuf rebuilt with NAND gating and four stages a phase; its cost per femtofarad and the
+       attempts are in the design failures.
      - row supply_power at tt on the extracted core.
    * - D4
      - With both lo inputs low every switch is off even without the equal-input detector, so the

@@ -62,6 +62,34 @@ pull-down to lift the crossing near the switch threshold (design review, M7). Na
 are no way out: 80 um gave 24.5 ohm at 0.50 V and ss_cold against 25. The supply power row is
 met at tt with little margin.
 
+The cause was measured later at tt with 90 um switches: the output stage drew 2.33 mA against
+2.27 mA of plain charging current, so there was almost no shoot-through. The excess was the
+input stage and its gating with 16 um PMOS in series (0.87 mA) and the output stages' own gate
+charge (1.73 mA). lobuf was rebuilt with four stages a phase: a NAND of the LO input with the
+equal-input detector's enable (series devices NMOS), a second stage whose pull-up to pull-down
+ratio places the crossing, weak cross-coupling on the second-stage nodes, a driver and the
+output stage. With the drawn core (extracted lop 24.2 fF, lon 26.2 fF) the channel draws
+18.10 mW at tt (gain bench), and 18.75 mW with the 40 fF a line allowance added, from the
+measured slope. lobuf costs 16.4 uW per fF added on each of lop and lon at fixed sizes (8.37,
+9.19 and 10.00 mW with 0, 50 and 100 fF a line), about 1.03 times the charging power of both
+lines; the two to three times of the review holds only if lobuf is resized to keep its edges.
+Attempts on the way:
+
+- A NAND input gate with a 1 um pull-up never rose within half an LO period and held lop high.
+  Fix: 4 um.
+- Three stages with a NOR gate first (8 + 8 um series PMOS) were too slow at ss_cold, and both
+  outputs stayed low. Fix: four stages with NAND gating.
+- Three stages with the gating in the driver crossed at 1.41 V at tt (5.9 % overlap) and 1.06 V
+  at ss_cold (11.8 % dead time) and drew 5.68 mA, because the rising and falling paths passed
+  through different numbers of PMOS. Fix: two PMOS and two NMOS in each path.
+- Cross-coupling on the input-gate nodes latched one gate fully on in mismatch samples with
+  both inputs high. Fix: the cross-coupling moved to the second-stage nodes, which that stage
+  holds low in both equal states.
+- An output PMOS of 100 um with a 24 um driver gave 60.1 and 58.9 ps at ss_cold with 65 fF a
+  line but 19.27 mW. Fix: 90 um and 22 um. The edges at ss_cold are 57.1 and 53.0 ps with the
+  extracted lines, and 64.0 and 59.5 ps with the whole 40 fF allowance on top, which misses the
+  60 ps budget; a 100 um output PMOS would hold it for about 0.3 mW.
+
 Gate voltage gain and load ratio
 --------------------------------
 
@@ -130,6 +158,27 @@ ss_cold only with a 10 % larger lobuf output stage (57 ps, scratch edge bench), 
 drew 5.5 mA at tt instead of 5.1. That margin is kept for the LO wiring of the drawn core
 instead, because the supply row is the specification's and the 25 ohm is a budget.
 
+The switches were widened to 96 um (16 fingers of 6 um) once lobuf's power was recovered, and
+the ron bench now injects its test current at the core's mix_p port at the channel's own held
+operating point. With the drawn core it reads 12.6 ohm at tt, 18.3 at ss_cold, 21.5 at ss_hot,
+24.6 at ss_hot_rc and 6.3 at ff_cold, and the row is met. 90 um switches would read about
+26 ohm at ss_hot_rc.
+
+LO crossing against the noise figure
+------------------------------------
+
+Placing the crossing of lop and lon at the switches' threshold (design review, M7) with a 7 um
+second-stage pull-up let the switches overlap at ss_hot. Z_bb fell to 605 ohm and the noise
+figure rose to 13.34 dB at ss_hot against 13 (noise bench on the drawn core), while the gain
+there did not improve (25.06 dB). The first-cut lobuf in the same channel gave 885 ohm and
+12.34 dB. Fix: a 6 um pull-up, which places the crossing 0.13 to 0.17 V below the threshold at
+ss_cold and ss_hot (1.14 and 1.09 V against 1.31 and 1.22 V) and gives 779 ohm and 12.63 dB.
+M7's dead time and R1's noise gain pull against each other here. The whole signoff run then
+showed Z_bb of 433 ohm at ff_cold against the 500 ohm row, because the crossing still lay above
+the threshold there. Fix: a 4 um pull-up, which gives 1020 ohm at tt, 764 at ss_cold, 936 at
+ss_hot, 767 at ss_hot_rc and 1036 at ff_cold (noise bench on the drawn core), and 12.23 dB at
+ss_hot.
+
 Common-mode loop fast and hot at low supply
 -------------------------------------------
 
@@ -137,8 +186,9 @@ At ff, 1.62 V and 125 C (make crossings) the common-mode loop gain falls from 35
 its margin to 52 degrees, and the output common mode to 0.378 V, 0.37 V with the passives high.
 The lvt output drivers need so little gate voltage there that the first-stage nodes sit near
 0.5 V while cmc reaches 0.70 V, the end of the CMFB's range: its diode carries nearly all of
-its tail current. The case is listed under crossings in signoff/pending; a first stage whose
-loads keep their range at that crossing is the fix still to be built.
+its tail current. The first-stage loads were widened to w = 200 um, which lowers cmc to
+0.571 V there, and with the CMFB and vcm changes recorded above the crossing reads about 64
+degrees on the drawn core. It now runs in CI as the crossing rows on ff_cold at 125 C and 1.62 V.
 
 Bench failures
 --------------
@@ -178,8 +228,8 @@ Tying the pair's bodies to vdd alone left its source-drain voltage at 0.111 V ag
 and raised it to 0.227 V; a pair of l = 1 um and the new vcm raised it to 0.344 V there, and
 0.43 V or more at the five corners. The headroom bench prints it at every corner.
 
-Output common mode over mismatch, closed
-----------------------------------------
+Output common mode over mismatch, second round
+----------------------------------------------
 
 After the loop fix above the output common mode read 0.398 V at ss_hot_rc and 0.501 V at
 ff_cold with the mixer held (attempt 4), because vcm = vdd/4 moves 45 mV over the supply range.
@@ -188,8 +238,24 @@ the ss_cold common-mode loop once more (attempt 5). The kept vcm is 2/13 of vdd 
 of ibias through the divider: the resistors run high where the supply is low (ss_hot_rc) and low
 where it is high (ff_cold), so the two terms cancel at the window's ends. The CMFB output diodes
 (w = 41.9 um) set the systematic common-mode error; 42.2 um put ss_hot at 0.3995 V. Ten mismatch
-samples now give 0.445 to 0.475 V at tt, 0.437 to 0.467 V at ss_hot_rc and 0.456 to 0.485 V at
-ff_cold on the schematic (sigma 11 mV), and the row output_cm_mismatch is met.
+samples gave 0.445 to 0.475 V at tt, 0.437 to 0.467 V at ss_hot_rc and 0.456 to 0.485 V at
+ff_cold on the schematic (sigma 11 mV).
+
+With the core drawn and extracted the whole signoff run read 0.445 to 0.492 V at tt, 0.437 to
+0.483 V at ss_hot_rc and 0.456 to 0.502 V at ff_cold (sigma 13 to 14 mV), so one sample of ten
+misses the window at ff_cold by 2 mV, while ss_hot sits at 0.404 V before mismatch. The spread
+between ss_hot and ff_cold before mismatch (67 mV) and three sigma of mismatch do not fit the
+100 mV window together. vcm itself reads 0.412 V at ss_hot, 0.466 V at ss_hot_rc and ff_cold
+and 0.464 V at tt (headroom bench), so the resistor corners move the ibias share by about
++/-13 %.
+
+- Attempt 6, reverted: 2/15 of vdd plus a 6 uA share, to trade supply for resistor
+  sensitivity. Every corner rose instead (ff_cold 0.481 V, ss_hot_rc 0.477 V, ss_hot 0.419 V
+  before mismatch), and ten samples reached 0.511 V at ff_cold and 0.507 V at ss_hot_rc.
+
+The row output_cm_mismatch stays open with its figure. A vcm that tracks neither the supply
+nor the resistor corner (a bandgap-derived reference, or a CMFB whose own offset sigma is
+halved by area) is the fix still to be built.
 
 Bias cascodes without headroom
 ------------------------------
