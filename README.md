@@ -95,6 +95,8 @@ Goal gain_5mhz_agreement_db = -0.1241 (pass).
 
 ![eupra_core layout](doc/eupra_core_layout.png)
 
+The drawn core, rendered by doc/layout_plot.py from the GDS that layout/core.py writes.
+
 ## Benches
 
 Every channel bench includes benches/drive.sp, the port drive written once: a 50 ohm source
