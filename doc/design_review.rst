@@ -225,9 +225,11 @@ Review of the first cut
      - The cmfb error pair ran in triode at ss_hot and ss_hot_rc (0.099 V across it against a
        Vdsat of 0.161 V).
      - serious
-     - The cmfb was redrawn for saturation margin at every corner and crossing (design failures).
-     - headroom bench at every corner; loop, startup and lostop rows, output_cm_mismatch over
-       mismatch samples.
+     - An l = 1 um pair with its bodies on vdd, wider first-stage loads that lower cmc, and a vcm
+       that moves less with the supply (design failures).
+     - headroom bench, row headroom_cmfb_pair at every corner and in make crossings; loop,
+       startup and lostop rows; output_cm_mismatch over mismatch samples, still open by 2 mV at
+       ff_cold (signoff/pending).
    * - D3
      - Extra capacitance on the lo lines costs about 16 uW per fF, and lobuf drew 5.1 mA against
        3.0 mA, partly shoot-through.
@@ -245,8 +247,10 @@ Review of the first cut
    * - D5
      - The bias mirrors sat at or below Vdsat because the lvt cascodes' gates sat on ibias.
      - moderate
-     - A proper cascode bias (design failures).
-     - headroom bench at every corner.
+     - The reference current drops across a shift resistor that sets the cascode gates above the
+       mirror gates, and the bottom devices run at about 0.1 to 0.15 V of overdrive.
+     - headroom bench, rows headroom_bias, headroom_tail and headroom_tail_cascode at every
+       corner.
    * - Drive
      - The trim deck tied ibias's 1 Mohm to ground while every other bench put it across the
        source.

@@ -57,7 +57,18 @@ def status_text(item, entries):
     return {"pass": "met", "fail": "missed"}.get(item["status"], item["status"])
 
 
+def core_source(run=RUN):
+    """signoff labels every run of a models configuration schematic; its netlists folder shows
+    whether the core it simulated was the extracted one."""
+    if (run / "netlists/eupra_core.spice").exists():
+        return "extracted core"
+    if (run / "netlists/eupra_core.schematic.spice").exists():
+        return "schematic"
+    sys.exit("results: %s holds no netlist of eupra_core" % (run / "netlists"))
+
+
 def table(report, values):
+    sources_of = dict(SOURCES, schematic=core_source())
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     by_row = {}
     for entry in values:
@@ -76,7 +87,7 @@ def table(report, values):
                 cells.append("%.4g" % numbers[0])
             else:
                 cells.append("%.4g to %.4g (%d runs)" % (min(numbers), max(numbers), len(numbers)))
-        sources = sorted({SOURCES.get(e["netlist"], e["netlist"]) for e in entries})
+        sources = sorted({sources_of.get(e["netlist"], e["netlist"]) for e in entries})
         lines.append("| %s | %s | %s | %s | %s | %s |" % (
             name, limit_text(spec), spec.get("unit", ""), " | ".join(cells), ", ".join(sources),
             status_text(items.get(name), entries)))

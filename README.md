@@ -52,7 +52,9 @@ schematic, and the transformers are lumped models with a Q of 10.
 The figures below come from `signoff run signoff/eupra.toml`, which simulates the channel with
 the drawn core extracted (capacitance only) and the rest as schematic, at the five corners of
 the locked limits, and from `signoff run signoff/eupra_core.toml` on the core alone. The source
-column says which netlist made each figure. The noise figure is an estimate from .noise. Rows
+column says which netlist made each figure: 'extracted core' marks a channel run with the
+core's extracted netlist and the other blocks as schematic, as the run's netlists folder shows
+(signoff itself labels every figure of a models configuration 'schematic'). The noise figure is an estimate from .noise. Rows
 named in signoff/pending are not met yet, or not built. The crossing rows run on ff_cold moved
 to 125 C and 1.62 V, and their figures stand in the ff_cold column.
 
@@ -62,36 +64,76 @@ Last run: `signoff run signoff/eupra.toml`, signoff 1.6c, verdict SIGNOFF OPEN.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ss_hot_rc | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| function_tt | at least 22 | dB | 29.32 |  |  |  |  | schematic | met |
-| conversion_gain | at least 22 | dB | 29.32 | 30.24 | 25.46 | 28.68 | 31.76 | schematic | met |
-| conversion_gain_5mhz | at least 21 | dB | 29.01 | 29.74 | 25.29 | 28.14 | 31.59 | schematic | met |
-| if_bandwidth | at least 8 | MHz | 17.86 | 14.06 | 23.96 | 13.38 | 24.16 | schematic | met |
-| s11 | at most -8 | dB | -26.59 | -22.91 | -19.57 | -24.98 | -21.68 | schematic | met |
-| noise_figure | at most 13 | dB | 9.043 | 8.055 | 11.42 | 10.77 | 7.687 | schematic | met |
-| noise_figure_stretch | at most 10 | dB | 9.043 |  |  |  |  | schematic | stretch, measured |
-| offset_trimmed | at most 8 | mV | 0.0179 to 0.827 (80 runs) |  |  |  |  | schematic | met |
-| offset_untrimmed | reported | mV | 0.0179 to 1.464 (80 runs) |  |  |  |  | schematic | stretch, measured |
-| ota_pm_dm | at least 55 | deg | 79.04 | 65.7 | 74.93 | 81.63 | 77.46 | schematic | met |
-| ota_pm_cm | at least 55 | deg | 83.05 | 83.36 | 64.59 | 83.8 | 79.79 | schematic | met |
-| startup | at most 10 | us | 1.338 | 1.494 | 1.341 | 1.445 | 1.264 | schematic | met |
-| supply_power | at most 20 | mW | 18.36 |  |  |  |  | schematic | met |
+| function_tt | at least 22 | dB | 29.08 |  |  |  |  | extracted core | met |
+| conversion_gain | at least 22 | dB | 29.08 | 30.29 | 25.34 | 28.68 | 31.45 | extracted core | met |
+| conversion_gain_5mhz | at least 21 | dB | 28.75 | 29.76 | 25.15 | 28.1 | 31.27 | extracted core | met |
+| if_bandwidth | at least 8 | MHz | 17.21 | 13.57 | 22.95 | 12.91 | 23.23 | extracted core | met |
+| s11 | at most -8 | dB | -26.94 | -22.73 | -19.71 | -24.7 | -21.91 | extracted core | met |
+| noise_figure | at most 13 | dB | 9.33 | 8.558 | 12.23 | 11.71 | 7.792 | extracted core | met |
+| noise_figure_stretch | at most 10 | dB | 9.33 |  |  |  |  | extracted core | stretch, measured |
+| offset_trimmed | at most 8 | mV | 0.0025 to 0.8436 (80 runs) |  |  |  |  | extracted core | met |
+| offset_untrimmed | reported | mV | 0.0025 to 1.634 (80 runs) |  |  |  |  | extracted core | stretch, measured |
+| ota_pm_dm | at least 55 | deg | 74.47 | 61.25 | 72.7 | 76.41 | 73.22 | extracted core | met |
+| ota_pm_cm | at least 55 | deg | 78.61 | 86.05 | 61.75 | 80.03 | 75.51 | extracted core | met |
+| startup | at most 10 | us | 1.007 | 1.007 | 0.9818 | 1.008 | 1.004 | extracted core | met |
+| supply_power | at most 20 | mW | 17.96 |  |  |  |  | extracted core | met |
 | p1db | at least -30 | dBm |  |  |  |  |  |  | pending: the Python model is not built yet, so the row has no bench |
 | iip3_stretch | at least -20 | dBm |  |  |  |  |  |  | stretch, not measured |
 | model_agreement | at most 1 | dB |  |  |  |  |  |  | pending: the Python model is not built yet, so the row has no bench |
-| switch_ron | at most 25 | ohm | 13.61 | 20.16 | 26.27 | 26.27 | 7.715 | schematic | pending: missed: 26.3 ohm at ss_hot and ss_hot_rc against 25; the gain, Z_bb and noise rows hold there, and 100 um switches need 0.4 mA more lobuf current (design failures) |
-| zbb | at least 500 | ohm | 1165 | 1177 | 1326 | 1107 | 1125 | schematic | met |
-| startup_cm_final | at least 0.4, at most 0.5 | V | 0.4512 | 0.4132 | 0.4047 | 0.4031 | 0.4973 | schematic | met |
-| startup_cm_ref | at least 0.4, at most 0.5 | V | 0.4512 | 0.4132 | 0.4047 | 0.4031 | 0.4973 | schematic | met |
-| lo_stopped_cm | at least 0.4, at most 0.5 | V | 0.4365 to 0.4677 (5 runs) |  |  |  |  | schematic | met |
-| lo_stopped_offset | at most 2 | mV | 4.056e-09 to 2.441e-08 (5 runs) |  |  |  |  | schematic | met |
-| gain_5mhz_tt | at least 21 | dB | 29.01 |  |  |  |  | schematic | met |
-| gain_5mhz_lo_running | at least 21 | dB | 28.89 |  |  |  |  | schematic | met |
+| switch_ron | at most 25 | ohm | 12.64 | 18.32 | 21.49 | 24.55 | 6.277 | extracted core | met |
+| zbb | at least 500 | ohm | 1020 | 764 | 935.9 | 767.4 | 1036 | extracted core | met |
+| startup_cm_final | at least 0.4, at most 0.5 | V | 0.4601 | 0.4482 | 0.404 | 0.4516 | 0.4711 | extracted core | met |
+| startup_cm_ref | at least 0.4, at most 0.5 | V | 0.4601 | 0.4482 | 0.404 | 0.4516 | 0.4711 | extracted core | met |
+| lo_stopped_cm | at least 0.4, at most 0.5 | V | 0.4452 to 0.4916 (5 runs) |  |  |  |  | extracted core | met |
+| lo_stopped_offset | at most 2 | mV | 4.48e-08 to 4.496e-07 (5 runs) |  |  |  |  | extracted core | met |
+| lo_stopped_high_cm | at least 0.4, at most 0.5 | V | 0.4452 to 0.4916 (5 runs) |  |  |  |  | extracted core | met |
+| lo_stopped_high_offset | at most 2 | mV | 4.47e-08 to 4.488e-07 (5 runs) |  |  |  |  | extracted core | met |
+| lo_stopped_gate_low | at most 0.1 | V | 2.403e-07 | 1.526e-10 | 6.609e-06 | 6.609e-06 | 3.821e-08 | extracted core | met |
+| lo_stopped_gate_high | at most 0.1 | V | 2.403e-07 | 1.526e-10 | 6.609e-06 | 6.609e-06 | 3.821e-08 | extracted core | met |
+| offset_lo_running | at most 8 | mV | 0.1179 to 2.267 (10 runs) |  |  |  |  | extracted core | met |
+| offset_lo_running_untrimmed | reported | mV | 0.1179 to 3.948 (10 runs) |  |  |  |  | extracted core | stretch, measured |
+| crossing_pm_dm | at least 55 | deg |  |  |  |  | 76.59 | extracted core | met |
+| crossing_pm_cm | at least 55 | deg |  |  |  |  | 64.03 | extracted core | met |
+| crossing_startup | at most 10 | us |  |  |  |  | 0.9882 | extracted core | met |
+| crossing_startup_cm | at least 0.4, at most 0.5 | V |  |  |  |  | 0.4158 | extracted core | met |
+| headroom_cmfb_pair | at least 0.25 | V | 0.5583 | 0.6389 | 0.4335 | 0.4727 | 0.6045 | extracted core | met |
+| headroom_bias | at least 0.04 | V | 0.1148 | 0.06064 | 0.06675 | 0.1027 | 0.1223 | extracted core | met |
+| headroom_tail | at least 0.2 | V | 0.308 | 0.2228 | 0.3278 | 0.3237 | 0.2985 | extracted core | met |
+| headroom_tail_cascode | at least 0.12 | V | 0.4023 | 0.1319 | 0.3282 | 0.2788 | 0.562 | extracted core | met |
+| gain_5mhz_tt | at least 21 | dB | 28.75 |  |  |  |  | extracted core | met |
+| gain_5mhz_lo_running | at least 21 | dB | 28.58 |  |  |  |  | extracted core | met |
 | res_noise | at least 0.95, at most 1.05 |  | 1 |  |  |  |  | kit model | met |
-| output_cm_mismatch | at least 0.4, at most 0.5 | V | 0.4365 to 0.47 (10 runs) |  |  | 0.3788 to 0.4299 (10 runs) | 0.483 to 0.5159 (10 runs) | schematic | pending: missed: 0.379 V at ss_hot_rc and 0.516 V at ff_cold over 10 mismatch samples; vdd/4 takes 45 of the 50 mV and the CMFB's sigma is 11 to 17 mV (three attempts in the design failures) |
+| output_cm_mismatch | at least 0.4, at most 0.5 | V | 0.4452 to 0.4916 (10 runs) |  |  | 0.4366 to 0.4828 (10 runs) | 0.4565 to 0.5023 (10 runs) | extracted core | pending: missed on the extracted core: 0.502 V at ff_cold in 1 of 10 samples against 0.50; the spread before mismatch (0.404 V at ss_hot to 0.471 V at ff_cold) and three sigma of cmfb mismatch exceed the window (six attempts in the design failures) |
 
-Goal gain_5mhz_agreement_db = -0.1241 (pass).
+Goal gain_5mhz_agreement_db = -0.1737 (pass).
+
+The drawn core alone:
+
+Last run: `signoff run signoff/eupra_core.toml`, signoff 1.6c, verdict SIGNOFF PASS.
+
+| Check | Item | Status | Result |
+|---|---|---|---|
+| lock | files | pass | 0 of 1 locked files are missing or changed |
+| drc | eupra_core | pass | no violation |
+| lvs | eupra_core | pass | 97 devices and 25 ports match |
+| pex | eupra_core | pass | 6460 fF and 0 resistors of wiring in build/signoff/eupra_core/netlists/eupra_core.spice |
+| spec | core_transresistance | pass | 2040.97 ohm (at least 1900, at most 2850) at ff_cold; 3 values from 2041 to 2680.8 |
+| spec | corners | pass | tt, ss_cold, ff_cold |
+| faults | layout_missing_via | pass | caught by lvs:eupra_core: 56 nets in the layout, 55 in the schematic; in the layout, port fb_p lacks 1 cap_mim_m3_1 top plate, 1 res_high_po end; unmatched nets of the layout: net@(30.4,314.575) (1 cap_mim_m3_1 top plate, 1 res_high_po end), net@(-31.4,314.575) (1 cap_mim_m3_1 top plate, 1 res_high_po end), net@(-27.9,409.875) (1 cap_mim_m3_1 top plate, 1 res_high_po end) |
+
+| Row | Corner | Value | Unit | Source |
+|---|---|---|---|---|
+| core_transresistance | tt | 2431 | ohm | extracted core |
+| core_transresistance | ss_cold | 2681 | ohm | extracted core |
+| core_transresistance | ff_cold | 2041 | ohm | extracted core |
 
 <!-- end of results -->
+
+The whole `.ci/run` on a fresh clone took 21.6 minutes on 8 cores, of which
+`signoff run signoff/eupra.toml` spent 146 CPU minutes. The three-copy zero-IF transient is the
+longest run: 12 to 18 minutes a corner on the extracted core in that run (16.3 at tt), against
+about 3.5 on the schematic. The first such run at tt, on a core of 442 devices, took 18.2
+minutes on a loaded machine; the core now holds 380.
 
 ![eupra_core layout](doc/eupra_core_layout.png)
 
