@@ -86,6 +86,8 @@ def main():
     f_rf = rf_noise["onoise_spectrum"][0] ** 2 / rf_devices[source[0]] ** 2
     g_rf = rf_noise["onoise_spectrum"][0] / rf_noise["inoise_spectrum"][0] / SENSE_OHM
 
+    # the operating-point run wrote a rawfile of its own, which must not stand in for this one
+    (folder / "noise_if.raw").unlink()
     if_figures = spicerun.run(spicerun.compose(env, set_param(if_deck, "zbb", zbb), root),
                               folder, "noise_if")
     zt = spicerun.need(if_figures, "zt_ohm", "noise_if")
