@@ -171,14 +171,12 @@ class Channel:
 
     def running_offset(self, code):
         """Differential output with the lo running, averaged over its last cycles."""
-        vdd = self.vdd
         period = 1 / LO_FREQUENCY
-        high = period / 2 - LO_EDGE
         stop = LO_CYCLES * period
         start = (LO_CYCLES - LO_AVERAGED) * period
         analysis = [
-            f"alter @vlo_p[pulse] = [ 0 {vdd:g} 0 {LO_EDGE:g} {LO_EDGE:g} {high:g} {period:g} ]",
-            f"alter @vlo_n[pulse] = [ {vdd:g} 0 0 {LO_EDGE:g} {LO_EDGE:g} {high:g} {period:g} ]",
+            f"alter @vlo_p[pulse] = [ {lo_pulse(self.vdd)} ]",
+            f"alter @vlo_n[pulse] = [ {lo_pulse(self.vdd, inverted=True)} ]",
             "destroy all",
             f"tran 10p {stop:g}",
             "let difference = v(if_p) - v(if_n)",
@@ -222,10 +220,15 @@ class Channel:
         return sum(self.offset(code, phase) for phase in PHASES) / len(PHASES)
 
 
+def lo_pulse(vdd, inverted=False):
+    """Arguments of one lo phase's pulse source, 0 to vdd, or vdd to 0 when inverted."""
+    period = 1 / LO_FREQUENCY
+    first, second = (vdd, 0) if inverted else (0, vdd)
+    return f"{first:g} {second:g} 0 {LO_EDGE:g} {LO_EDGE:g} {period / 2 - LO_EDGE:g} {period:g}"
+
+
 def write_deck(path, header, netlist, channel, drive):
     vdd = TRIM_VDD
-    period = 1 / LO_FREQUENCY
-    high = period / 2 - LO_EDGE
     codes = " ".join(f"trim{bit}_source" for bit in reversed(range(BITS)))
     lines = [
         "eupra offset trim",
@@ -239,8 +242,8 @@ def write_deck(path, header, netlist, channel, drive):
         f"vsupply vdd 0 {vdd:g}",
         "vground vss 0 0",
         "vrf rf_source 0 0",
-        f"vlo_p lo_p_source 0 dc {vdd:g} pulse(0 {vdd:g} 0 {LO_EDGE:g} {LO_EDGE:g} {high:g} {period:g})",
-        f"vlo_n lo_n_source 0 dc 0 pulse({vdd:g} 0 0 {LO_EDGE:g} {LO_EDGE:g} {high:g} {period:g})",
+        f"vlo_p lo_p_source 0 dc {vdd:g} pulse({lo_pulse(vdd)})",
+        f"vlo_n lo_n_source 0 dc 0 pulse({lo_pulse(vdd, inverted=True)})",
     ]
     for bit in range(BITS):
         level = vdd if MIDSCALE >> bit & 1 else 0.0
