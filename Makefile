@@ -1,7 +1,7 @@
 CONFIG := signoff/eupra.toml
 CORE_CONFIG := signoff/eupra_core.toml
 CORNER ?= tt
-BENCHES := gain s11 noise offset offset_lo loop startup ron lostop if5 resnoise headroom
+BENCHES := gain s11 noise offset offset_lo loop startup ron lostop if5 resnoise headroom model
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # benches' post scripts and commands run python3 from the project's environment
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all test signoff layout ci results crossings $(BENCHES)
+.PHONY: all test signoff layout ci results plots crossings compression $(BENCHES)
 
 all: test signoff
 
@@ -34,6 +34,9 @@ signoff: $(PYTHON) layout
 results: $(PYTHON)
 	$(PYTHON) doc/results.py
 
+plots: $(PYTHON)
+	$(PYTHON) doc/plots.py
+
 ci:
 	bash .ci/run
 
@@ -47,3 +50,23 @@ crossings: $(PYTHON) layout
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner.$$bench \
 	    | head -n 1 | tee build/crossings/$$corner.$$bench.txt; done; done
 	$(PYTHON) doc/crossings.py
+
+RECORD_CORNERS ?= tt ff_cold
+RECORD_POWERS ?= -40,-34,-30,-27,-24,-21,-18,-15
+
+# gain against input power outside CI, recorded in doc/compression.csv and doc/compression.png
+# a failed run is written into its log and the loop goes on, so the script records it as a failure
+compression: $(PYTHON) layout
+	mkdir -p build/records
+	for corner in $(RECORD_CORNERS); do \
+	  rm -rf build/records/$$corner.compression build/records/$$corner.model; \
+	  signoff sim benches/records.toml compression --corner $$corner --at pin_dbm=$(RECORD_POWERS) -j 4 \
+	    --out build/records/$$corner.compression > build/records/$$corner.compression.txt 2>&1 \
+	    || echo "signoff sim exited with status $$?" >> build/records/$$corner.compression.txt; \
+	  tail -n 2 build/records/$$corner.compression.txt; \
+	  signoff sim benches/records.toml model --corner $$corner --out build/records/$$corner.model \
+	    > build/records/$$corner.model.txt 2>&1 \
+	    || echo "signoff sim exited with status $$?" >> build/records/$$corner.model.txt; \
+	  tail -n 2 build/records/$$corner.model.txt; \
+	done
+	$(PYTHON) doc/compression.py $(RECORD_CORNERS) --powers=$(RECORD_POWERS)

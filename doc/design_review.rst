@@ -68,7 +68,9 @@ First review
      - The reference's Q_EQ expression tends to zero as k goes to zero, against TCR = omega Q_P L_P.
      - serious
      - Q_EQ = Q_P with L_EQ as in the reference.
-     - pending: comes with the Python model and its tests.
+     - tests/test_model.py: the k-to-zero limit, the large k^2 Q_P Q_S limit against the
+       coupled-inductor impedance maximised directly, and the tuning search; the model bench
+       prints tcr_ohm beside tcr_ac_ohm from an .ac of the load at every corner.
    * - M1
      - With the lo stopped at equal levels all four switches can be on, which shorts the ota
        inputs and saturates the output.

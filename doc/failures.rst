@@ -290,3 +290,43 @@ Layout rule slips
 Tap-ring licons near the li1 ends at the ring corners failed li.5 in both decks; the ring licons
 now stay inside the inner box. A MIM plate 1.34 um from met3 in the channel below failed capm.11
 in Magic; MIM plates now start 2.0 um above the row base.
+
+Model gain low by half the V-I current
+--------------------------------------
+
+The first model bench drew the V-I output admittance from a second V-I instance in the same
+deck, on the same ib_vi node as the one that drives the load. The two gate-bias replicas shared
+one mirror current, so the V-I under test ran at about half its bias, the shorted mixer port
+carried 11.4 mS of current per available volt instead of 19.2 mS at tt, and the model's gain read
+4.4 dB below the channel. Fix: the output admittance is taken on the V-I of the static-curve
+deck, which has its own bias block, with chokes between its drain sources and its drains.
+
+Model gain against the V-I's load current
+-----------------------------------------
+
+The load's current ratio was first taken as the current into the load over the mixer port
+current. That current is what the V-I's transconductance current leaves after the tuning
+capacitor and the drain capacitance take their share, so the model, which starts from the
+transconductance of the static curve, read 0.41 dB low at tt and 0.85 dB low at ss_cold on the
+extracted core. Fix: the ratio is the transconductance current over the shorted port's current;
+the model then agrees within 0.1 dB at tt, ss_cold, ss_hot and ss_hot_rc.
+
+Baseband impedance of the model ten times too high
+--------------------------------------------------
+
+Z_bb = 2 R_on + (8/pi^2) TCR_mix with the load's TCR referred to the mixer port gave about
+10 kohm, against 1.0 kohm from the noise bench's transient at tt on the extracted core. The
+mixer port is not resonant: with the switches off it reads 5.6 kohm in parallel with 65 fF
+differential at tt, and the switches carry that capacitance from one OTA input to the other each
+half LO cycle, which is a conductance of 4 f_LO C. Fix: the model takes the port's parallel
+resistance and capacitance from an .ac and adds the switched-capacitance term. It now gives
+794 ohm at tt against 1020 from the noise bench, and 708 to 849 ohm at the slow corners against
+764 to 936.
+
+Static TIA curve stalls at ff_cold
+----------------------------------
+
+The held TIA's static curve was first one .dc sweep from -1.2 to +1.2 mA. Its first points lie
+far past clipping, every point needed gmin stepping, and at ff_cold on the extracted core the
+deck took 9 minutes instead of about one. Fix: two sweeps from zero outward, each point starting
+from its neighbour.

@@ -1,0 +1,208 @@
+"""Eupra channel: conversion gain, IF response, compression, IIP3 and offset from block figures."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import transformer
+
+R_SOURCE = 50.0
+ONE_DB = 10 ** (-1 / 20)
+
+
+@dataclass
+class Blocks:
+    """Block figures at one corner; every current and voltage is differential."""
+
+    f_lo: float
+    a_in: float              # gate voltage over available port voltage
+    vi_volts: np.ndarray     # v-i static curve: gate voltage
+    vi_amps: np.ndarray      #   and drain current, drains held
+    load: dict               # winding figures of the load transformer
+    r_out: float             # v-i output parallel resistance at f_lo (ohm)
+    ratio: float             # v-i current over mixer-port current, port shorted
+    r_port: float            # mixer port with the switches off: parallel resistance
+    c_port: float            #   and capacitance
+    r_on: float              # one mixer switch (ohm)
+    tia_amps: np.ndarray     # held-mixer static curve: current into the ota inputs
+    tia_volts: np.ndarray    #   and output voltage
+    z_in: float              # tia input resistance at low frequency (ohm)
+    r_f: float
+    c_f: float
+    c_in: float              # capacitance across the ota inputs
+    gbw: float               # ota gain-bandwidth (Hz)
+
+
+def slope(x, y):
+    """Small-signal slope of a static curve at its origin."""
+    x = np.asarray(x)
+    y = np.asarray(y)
+    middle = int(np.argmin(np.abs(x)))
+    if middle == 0 or middle == len(x) - 1:
+        raise ValueError("the curve does not span its origin")
+    return (y[middle + 1] - y[middle - 1]) / (x[middle + 1] - x[middle - 1])
+
+
+def describing_gain(x, y, amplitude, points=512):
+    """Fundamental of y(amplitude sin theta), over the amplitude, from a static curve y(x).
+
+    The curve is taken about its own origin, so a dc offset of y drops out of the fundamental.
+    """
+    x = np.asarray(x)
+    y = np.asarray(y)
+    if amplitude <= 0:
+        raise ValueError("amplitude %r is not positive" % amplitude)
+    if amplitude > min(-x[0], x[-1]):
+        raise ValueError("amplitude %.4g runs off the curve (%.4g to %.4g)" % (amplitude, x[0], x[-1]))
+    theta = 2 * math.pi * (np.arange(points) + 0.5) / points
+    values = np.interp(amplitude * np.sin(theta), x, y)
+    return 2 / points * float(np.sum(values * np.sin(theta))) / amplitude
+
+
+def odd_coefficients(x, y, reach):
+    """a1 and a3 of an odd polynomial fitted to a static curve within +/- reach."""
+    x = np.asarray(x)
+    y = np.asarray(y) - np.interp(0.0, x, y)
+    inside = np.abs(x) <= reach
+    if np.count_nonzero(inside) < 8:
+        raise ValueError("too few points within %.4g of the origin" % reach)
+    basis = np.vstack([x[inside], x[inside] ** 3, x[inside] ** 5]).T
+    (a1, a3, _), *_ = np.linalg.lstsq(basis, y[inside], rcond=None)
+    return a1, a3
+
+
+def available_amplitude(p_dbm):
+    return math.sqrt(2 * R_SOURCE * 1e-3 * 10 ** (p_dbm / 10))
+
+
+def available_dbm(amplitude):
+    return 10 * math.log10(amplitude ** 2 / (2 * R_SOURCE) / 1e-3)
+
+
+class Channel:
+    """The channel as a chain: input network, v-i stage, load, mixer and tia."""
+
+    def __init__(self, blocks):
+        self.blocks = blocks
+        omega = 2 * math.pi * blocks.f_lo
+        load = blocks.load
+        self.tcr = transformer.tcr(omega, load["l_p"], load["q_p"], load["q_s"], load["k"])
+        primary = 1 / (1 / self.tcr + 1 / blocks.r_out)
+        self.tcr_mix = blocks.ratio ** 2 * primary
+        self.r_mix = 2 * blocks.r_on
+        self.share = self.tcr_mix / (self.tcr_mix + self.r_mix)
+        self.h_load = self.share / blocks.ratio
+        # The switches carry the port capacitance from one ota input to the other every half
+        # lo cycle, which adds 4 f_lo c_port of conductance beside the resistive term.
+        conductance = math.pi ** 2 / 8 / blocks.r_port + 4 * blocks.f_lo * blocks.c_port
+        self.z_bb = 2 * blocks.r_on + 1 / conductance
+        self.s_bb = self.z_bb / (self.z_bb + blocks.z_in)
+        self.g_m = slope(blocks.vi_volts, blocks.vi_amps)
+        self.z_t = slope(blocks.tia_amps, blocks.tia_volts)
+        self.mixer = 2 / math.pi
+
+    # small signal
+
+    def conversion_gain(self):
+        """Zero-IF voltage gain, IF over available port voltage."""
+        b = self.blocks
+        return b.a_in * self.g_m * self.h_load * self.mixer * abs(self.z_t) * self.s_bb
+
+    def transresistance(self, f, z_source):
+        """Differential tia transresistance against frequency, source impedance z_source."""
+        b = self.blocks
+        omega = 2 * math.pi * f
+        z_f = 2 * b.r_f / (1 + 1j * omega * b.r_f * b.c_f)
+        z_s = 1 / (1 / z_source + 1j * omega * b.c_in)
+        loop = b.gbw / (1j * f) * z_s / (z_s + z_f)
+        return z_f * loop / (1 + loop)
+
+    def gain_against_if(self, f):
+        """Conversion gain at an IF f with the lo running, so the ota sees z_bb."""
+        return self.conversion_gain() * abs(self.transresistance(f, self.z_bb)
+                                            / self.transresistance(1e3, self.z_bb))
+
+    # large signal
+
+    def gain_at(self, p_dbm):
+        """Conversion gain for one tone of available power p_dbm at an IF inside the band."""
+        b = self.blocks
+        amplitude = available_amplitude(p_dbm)
+        v_gate = b.a_in * amplitude
+        i_vi = describing_gain(b.vi_volts, b.vi_amps, v_gate) * v_gate
+        i_bb = self.mixer * self.h_load * i_vi
+        v_out = describing_gain(b.tia_amps, b.tia_volts, i_bb) * i_bb
+        return abs(v_out) * self.s_bb / amplitude
+
+    def compression_point(self, start=-60.0, step=0.5):
+        """Available input power (dBm) at which the gain has fallen 1 dB."""
+        small = self.gain_at(start)
+
+        def fallen(p):
+            try:
+                return self.gain_at(p) <= ONE_DB * small
+            except ValueError as error:
+                raise ValueError("no 1 dB point before the curves end: %s" % error)
+
+        low = start
+        while not fallen(low + step):
+            low += step
+        high = low + step
+        while high - low > 1e-4:
+            middle = (low + high) / 2
+            if fallen(middle):
+                high = middle
+            else:
+                low = middle
+        return (low + high) / 2
+
+    def block_compression(self):
+        """Each block's own 1 dB point referred to the available input power (dBm), or None
+        where its curve ends first (a v-i stage that only expands)."""
+        b = self.blocks
+        to_vi = b.a_in
+        to_tia = b.a_in * self.g_m * self.mixer * self.h_load
+        return {
+            "vi": one_db_amplitude(b.vi_volts, b.vi_amps, to_vi),
+            "tia": one_db_amplitude(b.tia_amps, b.tia_volts, to_tia),
+        }
+
+    def vi_gain_change(self, p_dbm):
+        """The v-i stage's large-signal gain over its small-signal gain at one input power."""
+        b = self.blocks
+        v_gate = b.a_in * available_amplitude(p_dbm)
+        return describing_gain(b.vi_volts, b.vi_amps, v_gate) / self.g_m
+
+    def intercept_point(self):
+        """IIP3 in dBm from the cubic terms of the v-i and tia curves, cascaded."""
+        b = self.blocks
+        reach_vi = 0.25 * min(-b.vi_volts[0], b.vi_volts[-1])
+        a1, a3 = odd_coefficients(b.vi_volts, b.vi_amps, reach_vi)
+        reach_tia = 0.25 * min(-b.tia_amps[0], b.tia_amps[-1])
+        t1, t3 = odd_coefficients(b.tia_amps, b.tia_volts, reach_tia)
+        link = self.mixer * self.h_load
+        c1 = b.a_in * a1 * link * t1
+        c3 = b.a_in ** 3 * a3 * link * t1 + (b.a_in * a1 * link) ** 3 * t3
+        if c3 == 0:
+            raise ValueError("no cubic term")
+        return available_dbm(math.sqrt(4 / 3 * abs(c1 / c3)))
+
+
+def one_db_amplitude(x, y, scale):
+    """Available input power at which a block's describing gain has fallen 1 dB, or None."""
+    small = slope(x, y)
+    end = min(-x[0], x[-1]) / scale
+    amplitude = 1e-5 / scale
+    while amplitude * 1.002 < end:
+        amplitude *= 1.002
+        if describing_gain(x, y, scale * amplitude) / small <= ONE_DB:
+            return available_dbm(amplitude)
+    return None
+
+
+def offset(code, step, half_scale):
+    """Output offset at a trim code: the half-scale offset plus whole dac steps."""
+    if not 0 <= code <= 31:
+        raise ValueError("code %r is outside 0 to 31" % code)
+    return half_scale + (code - 16) * step

@@ -160,7 +160,18 @@ benches reach the core only through its ports.
 | headroom | deck | operating point with the mixer held: bias mirrors' vds less vdsat, and the source-drain voltages of the CMFB pair, the OTA tail and its cascode from the core's nets | bias_margin_v, cmfb_pair_vsd_v, tail_vsd_v, tail_cascode_vsd_v |
 | if5 | deck | 300 ns transient with the RF tone at f_LO + 5 MHz | cg_if5_db |
 | resnoise | deck | .noise of a res_high_po against an ideal resistor | noise_ratio |
+| model | command | block runs at the corner (the input network, load current ratio and mixer port admittance at 2.45 GHz, the V-I static curve and output admittance, the load's open-circuit impedances and its tuned primary, the held TIA's static curve, transresistance, feedback and OTA gain, one switch, the DAC at three codes and temperatures, .noise of the front end and of the held channel), the Python model of model/ built on them, and the channel's own zero-IF gain in a 200-cycle three-copy transient | p1db_dbm, iip3_dbm, cg_db, cg_channel_db, cg_error_db, nf_db, tcr_ohm, zbb_ohm and the block figures |
 | core | deck (signoff/eupra_core.toml) | the core alone with both straps closed, held mixer | zt_ohm, cm_v |
+
+The model reads like its equations (model/transformer.py, model/channel.py). The load's
+TCR is omega Q_EQ L_EQ with Q_EQ = Q_P and L_EQ = L_P (1 + 1/Q_P^2 + k^2 Q_S/Q_P), from the
+load's open-circuit impedances, and the bench checks it against an .ac of the load with its
+secondary tuned for the largest primary resistance. The zero-IF gain is the product of the input
+network, the V-I transconductance, the load's current ratio and its share against the mixer's
+input resistance, 2/pi for the mixer, and the TIA's transresistance. Compression and IIP3 come
+from describing functions and the cubic terms of the V-I and TIA static curves, the IF response
+from R_f, C_f, the capacitance across the OTA inputs and the OTA's gain-bandwidth with the
+switching mixer's baseband impedance as the source.
 
 The noise figure has no periodic noise analysis behind it: ngspice has none, and its devices
 are silent in a transient, so the figure is an estimate from .noise and says so. Extracted
@@ -180,8 +191,10 @@ make test      # the tests, in a Python environment built from requirements.txt
 ```
 
 `make gain CORNER=tt` runs one bench at one corner, `make crossings` runs the crossings outside
-CI and writes doc/crossings.rst, and `make results` rewrites the results above from the last
-runs. `bash .ci/run` does what CI does: the tests, the layout, both configurations whole, and
+CI and writes doc/crossings.rst, `make compression` records the gain against input power on
+transistors at tt and ff_cold (the corner of least compression margin) beside the model's curve (doc/compression.csv and
+doc/compression.png), `make results` rewrites the results above and the datasheet's tables
+from the last runs, and `make plots` draws the datasheet's curves from the last run. `bash .ci/run` does what CI does: the tests, the layout, both configurations whole, and
 signoff/pending printed.
 
 ## Files
@@ -193,5 +206,6 @@ signoff/pending printed.
 | benches/ | the port drive, one ngspice deck a bench, with its post script or command |
 | signoff/ | the locked limits, eupra.toml (the channel), eupra_core.toml (the drawn core) and pending |
 | trim/ | the test-program trim search |
-| tests/ | pytest tests, with their inputs in tests/cases and the planted layout fault in tests/faults |
-| doc/ | design review, design failures, corner crossings, the layout plot and their generators |
+| model/ | the Python model of the channel: the transformer relations and the gain, IF response, compression, IIP3 and offset chain |
+| tests/ | pytest tests, with their inputs in tests/cases and the planted faults (two circuit, one layout) in tests/faults |
+| doc/ | the datasheet, design review, design failures, corner crossings, the compression record, the plots and their generators |
