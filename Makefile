@@ -52,7 +52,7 @@ crossings: $(PYTHON) layout
 	$(PYTHON) doc/crossings.py
 
 RECORD_CORNERS ?= tt ff_cold
-RECORD_POWERS ?= -40,-34,-30,-27,-24,-21,-18,-15
+RECORD_POWERS ?= -40,-30,-26,-23,-20,-17,-14,-11
 
 # gain against input power outside CI, recorded in doc/compression.csv and doc/compression.png
 # a failed run is written into its log and the loop goes on, so the script records it as a failure
@@ -60,7 +60,7 @@ compression: $(PYTHON) layout
 	mkdir -p build/records
 	for corner in $(RECORD_CORNERS); do \
 	  rm -rf build/records/$$corner.compression build/records/$$corner.model; \
-	  signoff sim benches/records.toml compression --corner $$corner --at pin_dbm=$(RECORD_POWERS) -j 4 \
+	  signoff sim benches/records.toml compression --corner $$corner --at pin_dbm=$(RECORD_POWERS) -j 8 \
 	    --out build/records/$$corner.compression > build/records/$$corner.compression.txt 2>&1 \
 	    || echo "signoff sim exited with status $$?" >> build/records/$$corner.compression.txt; \
 	  tail -n 2 build/records/$$corner.compression.txt; \

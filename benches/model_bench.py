@@ -20,8 +20,8 @@ DAC_ROW = re.compile(r"^\s*dac_(temp|step_mv|half_mv)\s*=\s*(\S+)", re.MULTILINE
 IF_POINTS = [1e5 * 10 ** (k / 10) for k in range(0, 31)]
 
 
-def read_curve(path, points=20, rising=True):
-    """A wrdata file of one real vector: its scale, which must rise (or fall), and its values."""
+def read_curve(path, points=20):
+    """A wrdata file of one real vector: its scale, which must rise, and its values."""
     path = Path(path)
     if not path.exists():
         raise spicerun.MeasurementError("no curve file %s" % path)
@@ -41,10 +41,40 @@ def read_curve(path, points=20, rising=True):
     if len(rows) < points:
         raise spicerun.MeasurementError("%s holds %d points, fewer than %d" % (path, len(rows), points))
     table = np.array(rows)
-    steps = np.diff(table[:, 0]) if rising else -np.diff(table[:, 0])
-    if np.any(steps <= 0):
-        raise spicerun.MeasurementError("%s: its scale does not %s" % (path, "rise" if rising else "fall"))
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise spicerun.MeasurementError("%s: its scale does not rise" % path)
     return table[:, 0], table[:, 1]
+
+
+def tone_gains(path, steps=16, periods=3):
+    """Amplitude and describing gain of each step of the tia's if tone, from the last two of its
+    periods; the file holds time, output, time and amplitude on a uniform grid."""
+    path = Path(path)
+    if not path.exists():
+        raise spicerun.MeasurementError("no tone file %s" % path)
+    try:
+        table = np.loadtxt(path)
+    except ValueError as error:
+        raise spicerun.MeasurementError("%s is garbled: %s" % (path, error))
+    if table.ndim != 2 or table.shape[1] != 4 or not np.all(np.isfinite(table)):
+        raise spicerun.MeasurementError("%s is not four finite columns" % path)
+    time, output, amplitude = table[:, 0], table[:, 1], table[:, 3]
+    period = 1 / F_RECORD
+    if time[-1] < steps * periods * period * 0.999:
+        raise spicerun.MeasurementError("%s ends at %.4g s, before its %d steps" % (path, time[-1], steps))
+    amplitudes, gains = [], []
+    for step in range(steps):
+        start = (step * periods + 1) * period
+        inside = (time >= start) & (time < start + (periods - 1) * period)
+        if np.count_nonzero(inside) < 50:
+            raise spicerun.MeasurementError("%s has too few points in step %d" % (path, step))
+        phase = 2 * math.pi * F_RECORD * time[inside]
+        fundamental = 2 * abs(np.mean(output[inside] * np.exp(-1j * phase)))
+        amplitudes.append(float(np.median(amplitude[inside])))
+        gains.append(fundamental / amplitudes[-1])
+    if np.any(np.diff(amplitudes) <= 0):
+        raise spicerun.MeasurementError("%s: the tone's amplitudes do not rise" % path)
+    return np.array(amplitudes), np.array(gains)
 
 
 def dac_table(text):
@@ -155,10 +185,7 @@ def main():
     # held tia, switch and dac
     deck = (root / "benches/model_tia.sp").read_text()
     tia = spicerun.run(spicerun.compose(env, deck, root), folder, "model_tia")
-    rising = read_curve(folder / "model_tia_rising.dat")
-    falling = read_curve(folder / "model_tia_falling.dat", rising=False)
-    tia_amps = np.concatenate([falling[0][::-1], rising[0][1:]])
-    tia_volts = np.concatenate([falling[1][::-1], rising[1][1:]])
+    tia_amplitudes, tia_gains = tone_gains(folder / "model_tia_tone.dat")
     zt_f, zt_held = read_curve(folder / "model_zt.dat")
     dac = dac_table((folder / "model_tia.log").read_text())
 
@@ -177,8 +204,9 @@ def main():
         r_port=spicerun.need(front, "r_port", "model_front"),
         c_port=spicerun.need(front, "c_port", "model_front"),
         r_on=spicerun.need(tia, "ron_ohm", "model_tia"),
-        tia_amps=tia_amps,
-        tia_volts=tia_volts,
+        tia_amplitudes=tia_amplitudes,
+        tia_gains=tia_gains,
+        z_t=spicerun.need(tia, "zt_ohm", "model_tia"),
         z_in=spicerun.need(tia, "zin_ohm", "model_tia"),
         r_f=spicerun.need(tia, "rf_ohm", "model_tia"),
         c_f=spicerun.need(tia, "cf_f", "model_tia"),
@@ -248,7 +276,7 @@ def main():
     print("load_share = %.4f" % model.share)
     print("a_in = %.4f" % blocks.a_in)
     print("gm_ms = %.3f" % (1e3 * model.g_m))
-    print("zt_ohm = %.1f" % abs(model.z_t))
+    print("zt_ohm = %.1f" % model.z_t)
     print("gbw_mhz = %.1f" % (blocks.gbw / 1e6))
     print("dac_step_mv = %.4f" % step)
 

@@ -1,5 +1,7 @@
 eupra model: the channel's own zero-if gain, for the model's agreement
-* three copies of the channel share one transient: rf at 0 degrees, at 90 degrees, and off
+* two copies of the channel share one transient, rf at 0 and at 90 degrees
+* Without mismatch the gain bench's rf-off copy reads under 1 uV against about 90 mV of signal,
+* so this bench leaves that copy out and saves a third of its time.
 .include $ROOT/cells/eupra.spice
 .include $ROOT/benches/drive.sp
 
@@ -23,14 +25,12 @@ vrfi rf_i 0 dc 0 sin(0 {vemf} {flo} 0 0 0)
 vrfq rf_q 0 dc 0 sin(0 {vemf} {flo} 0 0 90)
 vddi vdd_i 0 {vdd}
 vddq vdd_q 0 {vdd}
-vddo vdd_o 0 {vdd}
 xi rf_i lo_p_src lo_n_src if_p_i if_n_i vdd_i bench
 xq rf_q lo_p_src lo_n_src if_p_q if_n_q vdd_q bench
-xo 0 lo_p_src lo_n_src if_p_o if_n_o vdd_o bench
 
 .control
 set num_threads=1
-save v(if_p_i) v(if_n_i) v(if_p_q) v(if_n_q) v(if_p_o) v(if_n_o)
+save v(if_p_i) v(if_n_i) v(if_p_q) v(if_n_q)
 
 * The gain bench runs 400 lo cycles. 200 cycles, the last 50 averaged, read within 0.01 dB of
 * it at tt and 0.07 dB at ss_hot_rc on the schematic, and halve this bench's time.
@@ -39,12 +39,10 @@ let tfrom = 150 / 2.45e9
 tran 10p $&tstop
 let vd_i = v(if_p_i) - v(if_n_i)
 let vd_q = v(if_p_q) - v(if_n_q)
-let vd_o = v(if_p_o) - v(if_n_o)
 meas tran d0 avg vd_i from=$&tfrom to=$&tstop
 meas tran d90 avg vd_q from=$&tfrom to=$&tstop
-meas tran doff avg vd_o from=$&tfrom to=$&tstop
 let vavail = 6.3246e-3 / 2
-let cg = sqrt((d0 - doff)^2 + (d90 - doff)^2) / vavail
+let cg = sqrt(d0^2 + d90^2) / vavail
 let cg_db = 20 * log10(cg)
 echo "cg_channel_db = $&cg_db"
 .endc

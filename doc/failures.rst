@@ -326,7 +326,14 @@ resistance and capacitance from an .ac and adds the switched-capacitance term. I
 Static TIA curve stalls at ff_cold
 ----------------------------------
 
-The held TIA's static curve was first one .dc sweep from -1.2 to +1.2 mA. Its first points lie
-far past clipping, every point needed gmin stepping, and at ff_cold on the extracted core the
-deck took 9 minutes instead of about one. Fix: two sweeps from zero outward, each point starting
-from its neighbour.
+The held TIA's compression was first read from a .dc sweep of its input current from -1.2 to
++1.2 mA. At ff_cold on the extracted core the deck took 9 to 10 minutes inside a sign-off run,
+against about one minute when the same composed deck ran in a plain ngspice. The difference is
+the ngspice initialisation that signoff supplies, whose HSPICE compatibility mode made every point
+past clipping take gmin stepping (134 times in 122 points), even with the sweep run outward from
+zero in two halves. A 24 us current ramp in its place ran in under a minute and agreed with the
+sweep within 2 mV up to 350 uA, but it lags at the knee, and with the OTA starved of bias (the
+planted fault) it read the model's 1 dB point at -28 dBm where the sweep read -31 dBm. Fix: the
+TIA's describing gain is measured directly, with a 2.45 MHz tone into the OTA inputs at sixteen
+amplitudes from 20 uA to 1.2 mA, three periods each. The deck takes about a minute, and the
+model's 1 dB point agrees with the .dc sweep within 0.3 dB at tt and ff_cold.

@@ -25,8 +25,9 @@ class Blocks:
     r_port: float            # mixer port with the switches off: parallel resistance
     c_port: float            #   and capacitance
     r_on: float              # one mixer switch (ohm)
-    tia_amps: np.ndarray     # held-mixer static curve: current into the ota inputs
-    tia_volts: np.ndarray    #   and output voltage
+    tia_amplitudes: np.ndarray  # held tia, if tone into the ota inputs: current amplitude
+    tia_gains: np.ndarray       #   and output fundamental over it (ohm)
+    z_t: float               # tia transresistance at low frequency (ohm)
     z_in: float              # tia input resistance at low frequency (ohm)
     r_f: float
     c_f: float
@@ -35,13 +36,15 @@ class Blocks:
 
 
 def slope(x, y):
-    """Small-signal slope of a static curve at its origin."""
+    """Small-signal slope of a static curve: the linear term of a fifth-order polynomial fitted
+    within a quarter of its span either side of the origin."""
     x = np.asarray(x)
     y = np.asarray(y)
-    middle = int(np.argmin(np.abs(x)))
-    if middle == 0 or middle == len(x) - 1:
-        raise ValueError("the curve does not span its origin")
-    return (y[middle + 1] - y[middle - 1]) / (x[middle + 1] - x[middle - 1])
+    reach = 0.25 * min(-x[0], x[-1])
+    inside = np.abs(x) <= reach
+    if reach <= 0 or np.count_nonzero(inside) < 12:
+        raise ValueError("the curve does not span its origin with twelve points")
+    return float(np.polynomial.polynomial.polyfit(x[inside] / reach, y[inside], 5)[1] / reach)
 
 
 def describing_gain(x, y, amplitude, points=512):
@@ -99,7 +102,9 @@ class Channel:
         self.z_bb = 2 * blocks.r_on + 1 / conductance
         self.s_bb = self.z_bb / (self.z_bb + blocks.z_in)
         self.g_m = slope(blocks.vi_volts, blocks.vi_amps)
-        self.z_t = slope(blocks.tia_amps, blocks.tia_volts)
+        self.z_t = abs(blocks.z_t)
+        # the tone gives the tia's shape, the .ac its small-signal value
+        self.tia_scale = self.z_t / blocks.tia_gains[0]
         self.mixer = 2 / math.pi
 
     # small signal
@@ -107,7 +112,7 @@ class Channel:
     def conversion_gain(self):
         """Zero-IF voltage gain, IF over available port voltage."""
         b = self.blocks
-        return b.a_in * self.g_m * self.h_load * self.mixer * abs(self.z_t) * self.s_bb
+        return b.a_in * self.g_m * self.h_load * self.mixer * self.z_t * self.s_bb
 
     def transresistance(self, f, z_source):
         """Differential tia transresistance against frequency, source impedance z_source."""
@@ -132,7 +137,7 @@ class Channel:
         v_gate = b.a_in * amplitude
         i_vi = describing_gain(b.vi_volts, b.vi_amps, v_gate) * v_gate
         i_bb = self.mixer * self.h_load * i_vi
-        v_out = describing_gain(b.tia_amps, b.tia_volts, i_bb) * i_bb
+        v_out = tia_gain(b.tia_amplitudes, b.tia_gains, i_bb) * i_bb * self.tia_scale
         return abs(v_out) * self.s_bb / amplitude
 
     def compression_point(self, start=-60.0, step=0.5):
@@ -159,14 +164,21 @@ class Channel:
 
     def block_compression(self):
         """Each block's own 1 dB point referred to the available input power (dBm), or None
-        where its curve ends first (a v-i stage that only expands)."""
+        where its measurements end first (a v-i stage that only expands)."""
         b = self.blocks
-        to_vi = b.a_in
+        points = {"vi": one_db_amplitude(b.vi_volts, b.vi_amps, b.a_in)}
         to_tia = b.a_in * self.g_m * self.mixer * self.h_load
-        return {
-            "vi": one_db_amplitude(b.vi_volts, b.vi_amps, to_vi),
-            "tia": one_db_amplitude(b.tia_amps, b.tia_volts, to_tia),
-        }
+        gains = np.asarray(b.tia_gains) / b.tia_gains[0]
+        fallen = np.nonzero(gains <= ONE_DB)[0]
+        if len(fallen) == 0 or fallen[0] == 0:
+            points["tia"] = None
+        else:
+            k = fallen[0]
+            share = (ONE_DB - gains[k - 1]) / (gains[k] - gains[k - 1])
+            log_amplitude = (math.log(b.tia_amplitudes[k - 1])
+                             + share * math.log(b.tia_amplitudes[k] / b.tia_amplitudes[k - 1]))
+            points["tia"] = available_dbm(math.exp(log_amplitude) / to_tia)
+        return points
 
     def vi_gain_change(self, p_dbm):
         """The v-i stage's large-signal gain over its small-signal gain at one input power."""
@@ -175,18 +187,40 @@ class Channel:
         return describing_gain(b.vi_volts, b.vi_amps, v_gate) / self.g_m
 
     def intercept_point(self):
-        """IIP3 in dBm from the cubic terms of the v-i and tia curves, cascaded."""
+        """IIP3 in dBm from the cubic terms of the v-i curve and of the tia's describing gain,
+        cascaded."""
         b = self.blocks
         reach_vi = 0.25 * min(-b.vi_volts[0], b.vi_volts[-1])
         a1, a3 = odd_coefficients(b.vi_volts, b.vi_amps, reach_vi)
-        reach_tia = 0.25 * min(-b.tia_amps[0], b.tia_amps[-1])
-        t1, t3 = odd_coefficients(b.tia_amps, b.tia_volts, reach_tia)
+        t1, t3 = tia_cubic(b.tia_amplitudes, np.asarray(b.tia_gains) * self.tia_scale)
         link = self.mixer * self.h_load
         c1 = b.a_in * a1 * link * t1
         c3 = b.a_in ** 3 * a3 * link * t1 + (b.a_in * a1 * link) ** 3 * t3
         if c3 == 0:
             raise ValueError("no cubic term")
         return available_dbm(math.sqrt(4 / 3 * abs(c1 / c3)))
+
+
+def tia_gain(amplitudes, gains, amplitude):
+    """The tia's describing gain at one amplitude, interpolated in log amplitude."""
+    if amplitude > amplitudes[-1]:
+        raise ValueError("amplitude %.4g runs past the tone's last step (%.4g)"
+                         % (amplitude, amplitudes[-1]))
+    if amplitude <= amplitudes[0]:
+        return gains[0]
+    return float(np.interp(math.log(amplitude), np.log(amplitudes), gains))
+
+
+def tia_cubic(amplitudes, gains):
+    """b1 and b3 of the tia from its describing gain, b1 + 3/4 b3 A^2, over the steps compressed
+    by less than 0.5 dB."""
+    amplitudes = np.asarray(amplitudes)
+    gains = np.asarray(gains)
+    inside = gains >= gains[0] * 10 ** (-0.5 / 20)
+    if np.count_nonzero(inside) < 3:
+        raise ValueError("fewer than three tone steps below 0.5 dB of compression")
+    slope_a2, b1 = np.polyfit(amplitudes[inside] ** 2, gains[inside], 1)
+    return b1, 4 / 3 * slope_a2
 
 
 def one_db_amplitude(x, y, scale):

@@ -84,12 +84,20 @@ def cubic(a1, a3, reach, points=40001):
     return x, a1 * x + a3 * x ** 3
 
 
-def blocks_with(vi, tia):
+def tone(tia, top):
+    """The describing gain of a static tia curve at log-spaced amplitudes up to top."""
+    amplitudes = top * np.logspace(-3, 0, 200)
+    return amplitudes, np.array([channel.describing_gain(*tia, a) for a in amplitudes])
+
+
+def blocks_with(vi, tia, top=None):
+    amplitudes, gains = tone(tia, top or 0.95 * tia[0][-1])
     return channel.Blocks(
         f_lo=2.45e9, a_in=1.0, vi_volts=vi[0], vi_amps=vi[1],
         load={"l_p": 13.3e-9, "q_p": 10.0, "q_s": 10.0, "k": 0.84},
-        r_out=1e12, ratio=1.0, r_port=1e9, c_port=0.0, r_on=0.0, tia_amps=tia[0], tia_volts=tia[1],
-        z_in=0.0, r_f=1200.0, c_f=8e-12, c_in=5e-12, gbw=1e15)
+        r_out=1e12, ratio=1.0, r_port=1e9, c_port=0.0, r_on=0.0,
+        tia_amplitudes=amplitudes, tia_gains=gains,
+        z_t=gains[0], z_in=0.0, r_f=1200.0, c_f=8e-12, c_in=5e-12, gbw=1e15)
 
 
 def test_describing_gain_of_a_cubic():
@@ -215,3 +223,36 @@ def test_dac_rows_read_in_order():
 def test_bad_dac_log_fails(name):
     with pytest.raises(spicerun.MeasurementError):
         bench.dac_table((CASES / name).read_text())
+
+
+def write_tone(path, gains, offset=0.01, step=5e-9):
+    period = 1 / 2.45e6
+    amplitudes = 20e-6 * 60 ** (np.arange(16) / 15)
+    time = np.arange(0, 16 * 3 * period, step)
+    index = np.minimum((time / (3 * period)).astype(int), 15)
+    amplitude = amplitudes[index]
+    output = offset + np.asarray(gains)[index] * amplitude * np.sin(2 * math.pi * 2.45e6 * time + 0.7)
+    np.savetxt(path, np.column_stack([time, output, time, amplitude]))
+    return amplitudes
+
+
+def test_tone_gains_known_answer(tmp_path):
+    gains = 2400.0 * (1 - 0.02 * np.arange(16))
+    amplitudes = write_tone(tmp_path / "tone.dat", gains)
+    found_amplitudes, found_gains = bench.tone_gains(tmp_path / "tone.dat")
+    assert found_amplitudes == pytest.approx(amplitudes, rel=1e-9)
+    assert found_gains == pytest.approx(gains, rel=2e-3)
+
+
+@pytest.mark.parametrize("name", ["tone_garbled.dat", "tone_three_columns.dat", "tone_missing.dat"])
+def test_bad_tone_file_fails(name):
+    with pytest.raises(spicerun.MeasurementError):
+        bench.tone_gains(CASES / name)
+
+
+def test_short_tone_file_fails(tmp_path):
+    write_tone(tmp_path / "tone.dat", [2400.0] * 16)
+    rows = (tmp_path / "tone.dat").read_text().splitlines()
+    (tmp_path / "short.dat").write_text("\n".join(rows[: len(rows) // 2]) + "\n")
+    with pytest.raises(spicerun.MeasurementError):
+        bench.tone_gains(tmp_path / "short.dat")

@@ -78,9 +78,9 @@ Last run: `signoff run signoff/eupra.toml`, signoff 1.6c, verdict SIGNOFF OPEN.
 | ota_pm_cm | at least 55 | deg | 78.61 | 86.05 | 61.75 | 80.03 | 75.51 | extracted core | met |
 | startup | at most 10 | us | 1.007 | 1.007 | 0.9818 | 1.008 | 1.004 | extracted core | met |
 | supply_power | at most 20 | mW | 17.96 |  |  |  |  | extracted core | met |
-| p1db | at least -30 | dBm |  |  |  |  |  |  | pending: the Python model is not built yet, so the row has no bench |
-| iip3_stretch | at least -20 | dBm |  |  |  |  |  |  | stretch, not measured |
-| model_agreement | at most 1 | dB |  |  |  |  |  |  | pending: the Python model is not built yet, so the row has no bench |
+| p1db | at least -30 | dBm | -19.14 | -20.37 | -16.2 | -17.95 | -22.76 | model on blocks of the extracted core | met |
+| iip3_stretch | at least -20 | dBm | -4.088 | -5.541 | -3.716 | -2.907 | -3.514 | model on blocks of the extracted core | stretch, measured |
+| model_agreement | at most 1 | dB | 0.071 | 0.095 | 0.062 | 0.052 | 0.037 | model on blocks of the extracted core | met |
 | switch_ron | at most 25 | ohm | 12.64 | 18.32 | 21.49 | 24.55 | 6.277 | extracted core | met |
 | zbb | at least 500 | ohm | 1020 | 764 | 935.9 | 767.4 | 1036 | extracted core | met |
 | startup_cm_final | at least 0.4, at most 0.5 | V | 0.4601 | 0.4482 | 0.404 | 0.4516 | 0.4711 | extracted core | met |
@@ -107,6 +107,16 @@ Last run: `signoff run signoff/eupra.toml`, signoff 1.6c, verdict SIGNOFF OPEN.
 | output_cm_mismatch | at least 0.4, at most 0.5 | V | 0.4452 to 0.4916 (10 runs) |  |  | 0.4366 to 0.4828 (10 runs) | 0.4565 to 0.5023 (10 runs) | extracted core | pending: missed on the extracted core: 0.502 V at ff_cold in 1 of 10 samples against 0.50; the spread before mismatch (0.404 V at ss_hot to 0.471 V at ff_cold) and three sigma of cmfb mismatch exceed the window (six attempts in the design failures) |
 
 Goal gain_5mhz_agreement_db = -0.1737 (pass).
+
+The model beside the transistors. The model bench runs its own zero-IF transient of 200 LO cycles, the gain bench one of 400, both on the extracted core.
+
+| Corner | Model gain (dB) | Channel gain, model bench (dB) | Channel gain, gain bench (dB) | Model error (dB) | Model P1dB (dBm) | Model IIP3 (dBm) | Model NF (dB) | NF, noise bench (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 29.14 | 29.07 | 29.08 | 0.07 | -19.1 | -4.1 | 9.6 | 9.3 |
+| ss_cold | 30.13 | 30.23 | 30.29 | 0.10 | -20.4 | -5.5 | 8.6 | 8.6 |
+| ss_hot | 25.27 | 25.34 | 25.34 | 0.06 | -16.2 | -3.7 | 12.3 | 12.2 |
+| ss_hot_rc | 28.61 | 28.56 | 28.68 | 0.05 | -18.0 | -2.9 | 11.8 | 11.7 |
+| ff_cold | 31.49 | 31.45 | 31.45 | 0.04 | -22.8 | -3.5 | 7.9 | 7.8 |
 
 The drawn core alone:
 
@@ -160,7 +170,7 @@ benches reach the core only through its ports.
 | headroom | deck | operating point with the mixer held: bias mirrors' vds less vdsat, and the source-drain voltages of the CMFB pair, the OTA tail and its cascode from the core's nets | bias_margin_v, cmfb_pair_vsd_v, tail_vsd_v, tail_cascode_vsd_v |
 | if5 | deck | 300 ns transient with the RF tone at f_LO + 5 MHz | cg_if5_db |
 | resnoise | deck | .noise of a res_high_po against an ideal resistor | noise_ratio |
-| model | command | block runs at the corner (the input network, load current ratio and mixer port admittance at 2.45 GHz, the V-I static curve and output admittance, the load's open-circuit impedances and its tuned primary, the held TIA's static curve, transresistance, feedback and OTA gain, one switch, the DAC at three codes and temperatures, .noise of the front end and of the held channel), the Python model of model/ built on them, and the channel's own zero-IF gain in a 200-cycle three-copy transient | p1db_dbm, iip3_dbm, cg_db, cg_channel_db, cg_error_db, nf_db, tcr_ohm, zbb_ohm and the block figures |
+| model | command | block runs at the corner (the input network, load current ratio and mixer port admittance at 2.45 GHz, the V-I static curve and output admittance, the load's open-circuit impedances and its tuned primary, the held TIA's describing gain from a 2.45 MHz tone at sixteen amplitudes, its transresistance, feedback and OTA gain, one switch, the DAC at three codes and temperatures, .noise of the front end and of the held channel), the Python model of model/ built on them, and the channel's own zero-IF gain in a 200-cycle transient of two copies (RF at 0 and 90 degrees) | p1db_dbm, iip3_dbm, cg_db, cg_channel_db, cg_error_db, nf_db, tcr_ohm, zbb_ohm and the block figures |
 | core | deck (signoff/eupra_core.toml) | the core alone with both straps closed, held mixer | zt_ohm, cm_v |
 
 The model reads like its equations (model/transformer.py, model/channel.py). The load's
@@ -169,7 +179,8 @@ load's open-circuit impedances, and the bench checks it against an .ac of the lo
 secondary tuned for the largest primary resistance. The zero-IF gain is the product of the input
 network, the V-I transconductance, the load's current ratio and its share against the mixer's
 input resistance, 2/pi for the mixer, and the TIA's transresistance. Compression and IIP3 come
-from describing functions and the cubic terms of the V-I and TIA static curves, the IF response
+from the V-I static curve's describing function and cubic term and from the TIA's describing
+gain measured with an IF tone, the IF response
 from R_f, C_f, the capacitance across the OTA inputs and the OTA's gain-bandwidth with the
 switching mixer's baseband impedance as the source.
 
