@@ -142,11 +142,9 @@ Second review
      - The core is never assembled: the wires between mixer, ota, cmfb and dac are neither drawn,
        compared nor loaded, so a core with swapped DAC outputs passes every leaf's checks.
      - serious
-     - The core is to be drawn as one cell holding the mixer quad, ota, cmfb and DAC with their
-       interconnect, keeping the cmfb break port, and its extracted netlist used in the channel
-       benches.
      - The core, eupra_core, holds the mixer quad, ota, cmfb, tia feedback and DAC with their
-       interconnect, the channel instantiates it, and it is drawn, compared and extracted.
+       interconnect and both loop breaks as ports. The channel instantiates it, and it is drawn,
+       compared and extracted.
      - signoff/eupra_core.toml (DRC, LVS and a row on the core alone); every channel bench runs on
        the extracted core.
 

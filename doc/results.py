@@ -187,13 +187,13 @@ def datasheet(report, values, core_report, core_values, model):
         for e in core_rows]
     checks = ", ".join("%s %s" % (name, body["status"]) for name, body in core_report["checks"].items())
     return "\n".join(
-        [RST_BEGIN, "", verdict_line(report, "signoff/eupra.toml"), ""]
+        [RST_BEGIN, "", verdict_line(report, "signoff/eupra.toml").replace("`", "``"), ""]
         + list_table(table(report, values))
         + ["", "The model beside the transistors, from the same run. The model bench's own zero-IF "
            "transient runs 200 LO cycles, the gain bench's 400.", ""]
         + list_table(gain_table(values, model))
         + ["", "The drawn core alone, with its checks (%s)." % checks, "",
-           verdict_line(core_report, "signoff/eupra_core.toml"), ""]
+           verdict_line(core_report, "signoff/eupra_core.toml").replace("`", "``"), ""]
         + list_table(core_lines) + ["", RST_END])
 
 

@@ -55,7 +55,9 @@ only) and the rest as schematic at the five corners of the locked limits, and `s
 signoff/eupra_core.toml` on the core alone. The source column says which netlist made each
 figure. 'extracted core' marks a channel run with the core's extracted netlist and the other
 blocks as schematic, as the run's netlists folder shows, because signoff itself labels every
-figure of a models configuration 'schematic'. The noise figure is an estimate from .noise.
+figure of a models configuration 'schematic'. The rows p1db, iip3_stretch and model_agreement
+come from the Python model, built on block runs of the same netlists at the same corner. The
+noise figure is an estimate from .noise.
 Rows named in signoff/pending are not met yet, or not built. The crossing rows run on ff_cold
 moved to 125 C and 1.62 V, and their figures stand in the ff_cold column.
 
@@ -78,9 +80,9 @@ Last run: `signoff run signoff/eupra.toml`, signoff 1.6c, verdict SIGNOFF OPEN.
 | ota_pm_cm | at least 55 | deg | 78.61 | 86.05 | 61.75 | 80.03 | 75.51 | extracted core | met |
 | startup | at most 10 | us | 1.007 | 1.007 | 0.9818 | 1.008 | 1.004 | extracted core | met |
 | supply_power | at most 20 | mW | 17.96 |  |  |  |  | extracted core | met |
-| p1db | at least -30 | dBm | -19.14 | -20.37 | -16.2 | -17.95 | -22.76 | model on blocks of the extracted core | met |
-| iip3_stretch | at least -20 | dBm | -4.088 | -5.541 | -3.716 | -2.907 | -3.514 | model on blocks of the extracted core | stretch, measured |
-| model_agreement | at most 1 | dB | 0.071 | 0.095 | 0.062 | 0.052 | 0.037 | model on blocks of the extracted core | met |
+| p1db | at least -30 | dBm | -18.77 | -19.76 | -15.93 | -17.39 | -22.42 | model on blocks of the extracted core | met |
+| iip3_stretch | at least -20 | dBm | 0.397 | -5.544 | -1.138 | -4.249 | -1.299 | model on blocks of the extracted core | stretch, measured |
+| model_agreement | at most 1 | dB | 0.072 | 0.106 | 0.069 | 0.041 | 0.043 | model on blocks of the extracted core | met |
 | switch_ron | at most 25 | ohm | 12.64 | 18.32 | 21.49 | 24.55 | 6.277 | extracted core | met |
 | zbb | at least 500 | ohm | 1020 | 764 | 935.9 | 767.4 | 1036 | extracted core | met |
 | startup_cm_final | at least 0.4, at most 0.5 | V | 0.4601 | 0.4482 | 0.404 | 0.4516 | 0.4711 | extracted core | met |
@@ -112,11 +114,11 @@ The model beside the transistors. The model bench runs its own zero-IF transient
 
 | Corner | Model gain (dB) | Channel gain, model bench (dB) | Channel gain, gain bench (dB) | Model error (dB) | Model P1dB (dBm) | Model IIP3 (dBm) | Model NF (dB) | NF, noise bench (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 29.14 | 29.07 | 29.08 | 0.07 | -19.1 | -4.1 | 9.6 | 9.3 |
-| ss_cold | 30.13 | 30.23 | 30.29 | 0.10 | -20.4 | -5.5 | 8.6 | 8.6 |
-| ss_hot | 25.27 | 25.34 | 25.34 | 0.06 | -16.2 | -3.7 | 12.3 | 12.2 |
-| ss_hot_rc | 28.61 | 28.56 | 28.68 | 0.05 | -18.0 | -2.9 | 11.8 | 11.7 |
-| ff_cold | 31.49 | 31.45 | 31.45 | 0.04 | -22.8 | -3.5 | 7.9 | 7.8 |
+| tt | 29.14 | 29.07 | 29.08 | 0.07 | -18.8 | 0.4 | 9.6 | 9.3 |
+| ss_cold | 30.13 | 30.24 | 30.29 | 0.11 | -19.8 | -5.5 | 8.6 | 8.6 |
+| ss_hot | 25.27 | 25.34 | 25.34 | 0.07 | -15.9 | -1.1 | 12.3 | 12.2 |
+| ss_hot_rc | 28.61 | 28.57 | 28.68 | 0.04 | -17.4 | -4.2 | 11.8 | 11.7 |
+| ff_cold | 31.49 | 31.45 | 31.45 | 0.04 | -22.4 | -1.3 | 7.9 | 7.8 |
 
 The drawn core alone:
 
