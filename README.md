@@ -142,10 +142,13 @@ Last run: `signoff run signoff/eupra_core.toml`, signoff 1.6c, verdict SIGNOFF P
 
 <!-- end of results -->
 
-The last `.ci/run` on a fresh clone took 19.1 minutes on 8 cores and 124 CPU minutes. The
-three-copy zero-IF transient is the longest run: 11 to 14 minutes a corner on the extracted
-core in that run (12.2 at tt), against about 3.5 on the schematic. The first such run at tt, on
-a core of 442 devices, took 18.2 minutes on a loaded machine; the core now holds 380.
+The last `.ci/run` on a fresh clone, alone on 8 cores, took 36.2 minutes and 205 CPU minutes,
+against the 30 minutes that CI aims at: 25 minutes for the channel's rows, 10 for the planted
+faults, of which the model's compression fault reruns the model bench at all five corners. The
+three-copy zero-IF transient of the gain bench is the longest run, 12 to 17 minutes a corner on
+the extracted core (14.8 at tt). The model bench takes 6 to 8 minutes a corner, most of it in its
+own two-copy zero-IF transient. Before the model and its fault were added the same run took 19.1
+minutes and 124 CPU minutes.
 
 ![eupra_core layout](doc/eupra_core_layout.png)
 
@@ -174,6 +177,7 @@ benches reach the core only through its ports.
 | resnoise | deck | .noise of a res_high_po against an ideal resistor | noise_ratio |
 | model | command | block runs at the corner (the input network, load current ratio and mixer port admittance at 2.45 GHz, the V-I static curve and output admittance, the load's open-circuit impedances and its tuned primary, the held TIA's describing gain from a 2.45 MHz tone at sixteen amplitudes, its transresistance, feedback and OTA gain, one switch, the DAC at three codes and temperatures, .noise of the front end and of the held channel), the Python model of model/ built on them, and the channel's own zero-IF gain in a 200-cycle transient of two copies (RF at 0 and 90 degrees) | p1db_dbm, iip3_dbm, cg_db, cg_channel_db, cg_error_db, nf_db, tcr_ohm, zbb_ohm and the block figures |
 | core | deck (signoff/eupra_core.toml) | the core alone with both straps closed, held mixer | zt_ohm, cm_v |
+| compression | deck (benches/records.toml, `make compression`, outside CI) | one channel, RF tone at f_LO + 2.45 MHz at one available power, 400 LO cycles to settle, then one IF period projected on the tone | cg_db, out_mv, cm_v |
 
 The model reads like its equations (model/transformer.py, model/channel.py). The load's
 TCR is omega Q_EQ L_EQ with Q_EQ = Q_P and L_EQ = L_P (1 + 1/Q_P^2 + k^2 Q_S/Q_P), from the
