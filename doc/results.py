@@ -3,12 +3,14 @@ signoff/eupra_core.toml."""
 
 import csv
 import json
-import re
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import spicerun  # noqa: E402
+
 RUN = ROOT / "build/signoff/eupra"
 CORE_RUN = ROOT / "build/signoff/eupra_core"
 README = ROOT / "README.md"
@@ -21,7 +23,6 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ss_hot_rc", "ff_cold"]
 SOURCES = {"schematic": "schematic", "layout": "extracted core", "extracted": "extracted core",
            "c": "extracted core", "rc": "extracted core", "configured": "kit model"}
 CONFIGS = [ROOT / "signoff/eupra.limits.toml", ROOT / "signoff/eupra.toml"]
-MODEL_FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)")
 
 
 def load_run(run=RUN):
@@ -112,11 +113,7 @@ def model_figures(run=RUN):
         log = run / "spec/model" / corner / "command.log"
         if not log.exists():
             sys.exit("results: %s is missing" % log)
-        printed = {}
-        for line in log.read_text().splitlines():
-            match = MODEL_FIGURE.match(line)
-            if match:
-                printed[match.group(1)] = float(match.group(2))
+        printed = spicerun.parse_figures(log.read_text(), "model")
         for name in ("cg_db", "cg_channel_db", "cg_error_db", "p1db_dbm", "iip3_dbm", "nf_db"):
             if name not in printed:
                 sys.exit("results: %s printed no %s" % (log, name))
