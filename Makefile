@@ -1,7 +1,7 @@
 CONFIG := signoff/eupra.toml
 CORE_CONFIG := signoff/eupra_core.toml
 CORNER ?= tt
-BENCHES := gain s11 noise offset offset_lo loop startup ron lostop if5 resnoise headroom model
+BENCHES := gain s11 noise offset offset_lo loop startup ron lostop if5 resnoise headroom model linearity dacstep
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -64,7 +64,7 @@ compression: $(PYTHON) layout
 	    --out build/records/$$corner.compression > build/records/$$corner.compression.txt 2>&1 \
 	    || echo "signoff sim exited with status $$?" >> build/records/$$corner.compression.txt; \
 	  tail -n 2 build/records/$$corner.compression.txt; \
-	  signoff sim benches/records.toml model --corner $$corner --out build/records/$$corner.model \
+	  signoff sim benches/records.toml linearity --corner $$corner --out build/records/$$corner.model \
 	    > build/records/$$corner.model.txt 2>&1 \
 	    || echo "signoff sim exited with status $$?" >> build/records/$$corner.model.txt; \
 	  tail -n 2 build/records/$$corner.model.txt; \

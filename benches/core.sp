@@ -2,11 +2,10 @@ eupra core: held-mixer transresistance and output common mode, both loop breaks 
 vdd vdd 0 {vdd}
 
 xcore sp sn lop lon bbp bbn mix_p mix_n if_p if_n if_p if_n cmc cmc
-+ vcm ib_ota ib_cmfb ib_dac trim4 trim3 trim2 trim1 trim0 vdd 0 eupra_core
++ vcm ib_ota ib_dac trim4 trim3 trim2 trim1 trim0 vdd 0 eupra_core
 
 * bias currents sunk from the mirror inputs, as the bias block sinks them
-iib_ota ib_ota 0 20u
-iib_cmfb ib_cmfb 0 20u
+iib_ota ib_ota 0 40u
 iib_dac ib_dac 0 20u
 vvcm vcm 0 {vdd / 4}
 

@@ -34,6 +34,7 @@ iacn 0 xo.xdut.bbn dc 0 ac 0.5 180
 
 .control
 set num_threads=1
+option klu
 save v(if_p_i) v(if_n_i) v(if_p_q) v(if_n_q) v(if_p_o) v(if_n_o) v(vdd_o) i(vddo)
 let tstop = 400 / 2.45e9
 let tfrom = 300 / 2.45e9

@@ -19,8 +19,6 @@ let margin_cascvi = abs(@m.xdut.xbias.xcascvi.msky130_fd_pr__nfet_01v8_lvt[vds])
 let margin_mirrorvi = abs(@m.xdut.xbias.xmirrorvi.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xmirrorvi.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_cascota = abs(@m.xdut.xbias.xcascota.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xcascota.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let margin_mirrorota = abs(@m.xdut.xbias.xmirrorota.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xmirrorota.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_casccmfb = abs(@m.xdut.xbias.xcasccmfb.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xcasccmfb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin_mirrorcmfb = abs(@m.xdut.xbias.xmirrorcmfb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xmirrorcmfb.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_cascdac = abs(@m.xdut.xbias.xcascdac.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xcascdac.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let margin_mirrordac = abs(@m.xdut.xbias.xmirrordac.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xmirrordac.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_cascvcm = abs(@m.xdut.xbias.xcascvcm.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xcascvcm.msky130_fd_pr__nfet_01v8_lvt[vdsat])
@@ -33,8 +31,6 @@ let bias_margin_v = (bias_margin_v + margin_cascvi - abs(bias_margin_v - margin_
 let bias_margin_v = (bias_margin_v + margin_mirrorvi - abs(bias_margin_v - margin_mirrorvi)) / 2
 let bias_margin_v = (bias_margin_v + margin_cascota - abs(bias_margin_v - margin_cascota)) / 2
 let bias_margin_v = (bias_margin_v + margin_mirrorota - abs(bias_margin_v - margin_mirrorota)) / 2
-let bias_margin_v = (bias_margin_v + margin_casccmfb - abs(bias_margin_v - margin_casccmfb)) / 2
-let bias_margin_v = (bias_margin_v + margin_mirrorcmfb - abs(bias_margin_v - margin_mirrorcmfb)) / 2
 let bias_margin_v = (bias_margin_v + margin_cascdac - abs(bias_margin_v - margin_cascdac)) / 2
 let bias_margin_v = (bias_margin_v + margin_mirrordac - abs(bias_margin_v - margin_mirrordac)) / 2
 let bias_margin_v = (bias_margin_v + margin_cascvcm - abs(bias_margin_v - margin_cascvcm)) / 2
@@ -42,17 +38,17 @@ let bias_margin_v = (bias_margin_v + margin_mirrorvcm - abs(bias_margin_v - marg
 let bias_margin_v = (bias_margin_v + margin_sourcediode - abs(bias_margin_v - margin_sourcediode)) / 2
 let bias_margin_v = (bias_margin_v + margin_sourcevcm - abs(bias_margin_v - margin_sourcevcm)) / 2
 
-* The extracted core renumbers its devices and flattens its nets, so the core is judged by nets
-* named as the extraction names them.
-let cmfb_sense_vsd = v(xdut.xcore.xcmfb_tails) - v(xdut.cmc)
-let cmfb_ref_vsd = v(xdut.xcore.xcmfb_tailr) - v(xdut.xcore.xcmfb_ref)
+* The extracted core renumbers its devices, so the core is judged at nets of its own, which
+* keep their names on the schematic and the extraction.
+let cmfb_sense_vsd = v(xdut.xcore.cmfb_tail_sense) - v(xdut.cmc)
+let cmfb_ref_vsd = v(xdut.xcore.cmfb_tail_ref) - v(xdut.xcore.cmfb_ref)
 let cmfb_pair_vsd_v = (cmfb_sense_vsd + cmfb_ref_vsd - abs(cmfb_sense_vsd - cmfb_ref_vsd)) / 2
-let tail_vsd_v = v(vdd) - v(xdut.xcore.xota_tm)
-let tail_cascode_vsd_v = v(xdut.xcore.xota_tm) - v(xdut.xcore.xota_tail)
-let pair_p_vsd = v(xdut.xcore.xota_tail) - v(xdut.xcore.xota_x1p)
-let pair_n_vsd = v(xdut.xcore.xota_tail) - v(xdut.xcore.xota_x1n)
+let tail_vsd_v = v(vdd) - v(xdut.xcore.tail_drain)
+let tail_cascode_vsd_v = v(xdut.xcore.tail_drain) - v(xdut.xcore.tail)
+let pair_p_vsd = v(xdut.xcore.tail) - v(xdut.xcore.first_p)
+let pair_n_vsd = v(xdut.xcore.tail) - v(xdut.xcore.first_n)
 let input_pair_vsd_v = (pair_p_vsd + pair_n_vsd - abs(pair_p_vsd - pair_n_vsd)) / 2
-let load_vds_v = (v(xdut.xcore.xota_x1p) + v(xdut.xcore.xota_x1n) - abs(v(xdut.xcore.xota_x1p) - v(xdut.xcore.xota_x1n))) / 2
+let load_vds_v = (v(xdut.xcore.first_p) + v(xdut.xcore.first_n) - abs(v(xdut.xcore.first_p) - v(xdut.xcore.first_n))) / 2
 let cmc_v = v(xdut.cmc)
 let vcm_v = v(xdut.vcm)
 
@@ -62,8 +58,6 @@ echo "cascvi_margin_v = $&margin_cascvi"
 echo "mirrorvi_margin_v = $&margin_mirrorvi"
 echo "cascota_margin_v = $&margin_cascota"
 echo "mirrorota_margin_v = $&margin_mirrorota"
-echo "casccmfb_margin_v = $&margin_casccmfb"
-echo "mirrorcmfb_margin_v = $&margin_mirrorcmfb"
 echo "cascdac_margin_v = $&margin_cascdac"
 echo "mirrordac_margin_v = $&margin_mirrordac"
 echo "cascvcm_margin_v = $&margin_cascvcm"

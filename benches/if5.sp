@@ -18,6 +18,7 @@ vlo_n lo_n_source 0 pulse({vdd} 0 0 50p 50p {tlo / 2 - 50p} {tlo})
 
 .control
 set num_threads=1
+option klu
 save v(if_p) v(if_n)
 
 * 100 ns to settle, then one whole if period

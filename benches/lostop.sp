@@ -12,6 +12,7 @@ vlo_n lo_n_source 0 0
 
 .control
 set num_threads=1
+option klu
 
 * both lo inputs low
 op

@@ -141,29 +141,105 @@ def load_figures(env, root, folder):
 def front_noise(path):
     """Noise factor of the front end at the mixer port, and the port current per available volt."""
     vectors = spicerun.read_raw(path)
-    devices = spicerun.noise_devices(vectors)
-    source = [name for name in devices if name.split(".")[1:] == ["xdrive", "rrf"]]
-    if len(source) != 1:
-        raise spicerun.MeasurementError("model_front: no single contribution of the source resistor")
+    try:
+        front = noise.front_end(spicerun.noise_devices(vectors))
+    except spicerun.MeasurementError as error:
+        raise spicerun.MeasurementError("model_front: %s" % error)
     total = vectors["onoise_spectrum"][0]
     # the source's ac of 1 V is its emf, twice the available voltage
     gain = 2 * total / vectors["inoise_spectrum"][0] / noise.SENSE_OHM
-    return total ** 2 / devices[source[0]] ** 2, gain
+    return front["front"] / front["source"], gain
 
 
-def gain_curve(model, p1db):
-    """Gain at the compression record's if against available power, from -50 dBm to 6 dB past
-    the 1 dB point, as far as the block curves reach."""
-    rolloff = model.gain_against_if(F_RECORD) / model.conversion_gain()
-    curve = []
-    p = -50.0
-    while p <= p1db + 6:
-        try:
-            curve.append((p, 20 * math.log10(model.gain_at(p) * rolloff)))
-        except ValueError:
-            break
-        p += 0.5
-    return curve
+def vi_figures(figures):
+    """The v-i stage's transconductance and complex output admittance at the lo frequency."""
+    g_m = spicerun.need(figures, "gm_rf", "model_vi")
+    y_out = complex(spicerun.need(figures, "y_out_re", "model_vi"),
+                    spicerun.need(figures, "y_out_im", "model_vi"))
+    if g_m <= 0 or y_out.real <= 0:
+        raise spicerun.MeasurementError("model_vi: g_m %.4g S and output admittance %r are not a "
+                                        "lossy current source" % (g_m, y_out))
+    return g_m, y_out
+
+
+def coupling_figures(figures):
+    """Shunt admittance across the secondary and series impedance on to the mixer port, from the
+    admittance into the secondary and the share of its current that reaches the shorted port."""
+    y_in = complex(spicerun.need(figures, "y_in_re", "model_coupling"),
+                   spicerun.need(figures, "y_in_im", "model_coupling"))
+    through = complex(spicerun.need(figures, "through_re", "model_coupling"),
+                      spicerun.need(figures, "through_im", "model_coupling"))
+    if y_in == 0 or not 0 < through.real <= 1.5:
+        raise spicerun.MeasurementError("model_coupling: admittance %r and port current share %r "
+                                        "are not a coupling network" % (y_in, through))
+    return (1 - through) * y_in, 1 / (through * y_in)
+
+
+def run_deck(env, root, folder, name, params=None):
+    deck = (root / "benches" / (name + ".sp")).read_text()
+    for key, value in (params or {}).items():
+        deck = noise.set_param(deck, key, value)
+    return spicerun.run(spicerun.compose(env, deck, root), folder, name)
+
+
+def block_runs(env, root, folder, tone):
+    """The block decks at this corner and the channel model's blocks built on them; the tia's if
+    tone, which only the large-signal figures need, runs when tone is set."""
+    need = spicerun.need
+    dtemp = noise.T0 - 273.15 - env["SIGNOFF_TEMP"]
+
+    # input network, v-i stage, load and coupling
+    front = run_deck(env, root, folder, "model_front", {"dtemp_source": dtemp})
+    vi = run_deck(env, root, folder, "model_vi")
+    vi_volts, vi_amps = read_curve(folder / "model_vi.dat")
+    load = load_figures(env, root, folder)
+    g_m, y_vi = vi_figures(vi)
+    y_shunt, z_coupling = coupling_figures(run_deck(env, root, folder, "model_coupling"))
+
+    # held tia, switch and dac
+    tia = run_deck(env, root, folder, "model_tia")
+    if tone:
+        run_deck(env, root, folder, "model_tone")
+        tia_amplitudes, tia_gains = tone_gains(folder / "model_tia_tone.dat")
+    else:
+        tia_amplitudes, tia_gains = None, None
+
+    return channel.Blocks(
+        f_lo=F_LO,
+        a_in=need(front, "a_in", "model_front"),
+        vi_volts=vi_volts,
+        vi_amps=vi_amps,
+        g_m=g_m,
+        y_vi=y_vi,
+        load=load,
+        y_shunt=y_shunt,
+        z_coupling=z_coupling,
+        r_port=need(front, "r_port", "model_front"),
+        c_port=need(front, "c_port", "model_front"),
+        r_on=need(tia, "ron_ohm", "model_tia"),
+        z_t=need(tia, "zt_ohm", "model_tia"),
+        z_in=need(tia, "zin_ohm", "model_tia"),
+        r_f=need(tia, "rf_ohm", "model_tia"),
+        c_f=need(tia, "cf_f", "model_tia"),
+        c_in=need(tia, "cin_f", "model_tia"),
+        gbw=need(tia, "gbw_hz", "model_tia"),
+        tia_amplitudes=tia_amplitudes,
+        tia_gains=tia_gains,
+    )
+
+
+def build(blocks):
+    try:
+        return channel.Channel(blocks)
+    except (ValueError, ZeroDivisionError) as error:
+        raise spicerun.MeasurementError("model: %s" % error)
+
+
+def print_chain(model):
+    """The zero-if gain and each stage's factor of it, in dB."""
+    for name, value in model.terms().items():
+        print("%s_db = %.3f" % (name, 20 * math.log10(value)))
+    print("cg_db = %.3f (model)" % (20 * math.log10(model.conversion_gain())))
 
 
 def main():
@@ -171,63 +247,20 @@ def main():
     root = Path.cwd()
     folder = Path(env["SIGNOFF_DIR"])
 
-    # input network, v-i stage and the load's current ratio
-    dtemp = noise.T0 - 273.15 - env["SIGNOFF_TEMP"]
-    deck = noise.set_param((root / "benches/model_front.sp").read_text(), "dtemp_source", dtemp)
-    front = spicerun.run(spicerun.compose(env, deck, root), folder, "model_front")
+    blocks = block_runs(env, root, folder, tone=False)
     f_front, g_front = front_noise(folder / "model_front_noise.raw")
-    deck = (root / "benches/model_vi.sp").read_text()
-    vi = spicerun.run(spicerun.compose(env, deck, root), folder, "model_vi")
-    vi_volts, vi_amps = read_curve(folder / "model_vi.dat")
-
-    load = load_figures(env, root, folder)
-
-    # held tia, switch and dac
-    deck = (root / "benches/model_tia.sp").read_text()
-    tia = spicerun.run(spicerun.compose(env, deck, root), folder, "model_tia")
-    tia_amplitudes, tia_gains = tone_gains(folder / "model_tia_tone.dat")
     zt_f, zt_held = read_curve(folder / "model_zt.dat")
     dac = dac_table((folder / "model_tia.log").read_text())
-
-    # the v-i stage's transconductance current over the shorted port's current
-    a_in = spicerun.need(front, "a_in", "model_front")
-    ratio = a_in * channel.slope(vi_volts, vi_amps) / spicerun.need(front, "g_mix_s", "model_front")
-
-    blocks = channel.Blocks(
-        f_lo=F_LO,
-        a_in=a_in,
-        vi_volts=vi_volts,
-        vi_amps=vi_amps,
-        load=load,
-        r_out=spicerun.need(vi, "r_out", "model_vi"),
-        ratio=ratio,
-        r_port=spicerun.need(front, "r_port", "model_front"),
-        c_port=spicerun.need(front, "c_port", "model_front"),
-        r_on=spicerun.need(tia, "ron_ohm", "model_tia"),
-        tia_amplitudes=tia_amplitudes,
-        tia_gains=tia_gains,
-        z_t=spicerun.need(tia, "zt_ohm", "model_tia"),
-        z_in=spicerun.need(tia, "zin_ohm", "model_tia"),
-        r_f=spicerun.need(tia, "rf_ohm", "model_tia"),
-        c_f=spicerun.need(tia, "cf_f", "model_tia"),
-        c_in=spicerun.need(tia, "cin_f", "model_tia"),
-        gbw=spicerun.need(tia, "gbw_hz", "model_tia"),
-    )
+    model = build(blocks)
     try:
-        model = channel.Channel(blocks)
         cg_db = 20 * math.log10(model.conversion_gain())
-        p1db = model.compression_point()
-        limits = model.block_compression()
-        iip3 = model.intercept_point()
-        curve = gain_curve(model, p1db)
         response = [(f, 20 * math.log10(model.gain_against_if(f))) for f in IF_POINTS]
     except ValueError as error:
         raise spicerun.MeasurementError("model: %s" % error)
 
     # the held channel's if-side noise with the model's z_bb across the ota inputs
-    deck = noise.set_param((root / "benches/noise_if.sp").read_text(), "dtemp_source", dtemp)
-    deck = noise.set_param(deck, "zbb", model.z_bb)
-    held = spicerun.run(spicerun.compose(env, deck, root), folder, "noise_if")
+    dtemp = noise.T0 - 273.15 - env["SIGNOFF_TEMP"]
+    held = run_deck(env, root, folder, "noise_if", {"dtemp_source": dtemp, "zbb": model.z_bb})
     zt_noise = spicerun.need(held, "zt_ohm", "noise_if")
     if_devices = spicerun.noise_devices(spicerun.read_raw(folder / "noise_if.raw"))
     paths = {name: noise.path_of(name) for name in if_devices}
@@ -236,13 +269,9 @@ def main():
     figure = noise.noise_figure(f_front, g_front, zt_noise, s_if, s_core)
 
     # the channel's own zero-if gain at this corner
-    deck = (root / "benches/model_zeroif.sp").read_text()
-    measured = spicerun.run(spicerun.compose(env, deck, root), folder, "model_zeroif")
+    measured = run_deck(env, root, folder, "model_zeroif")
     cg_channel = spicerun.need(measured, "cg_channel_db", "model_zeroif")
 
-    with open(folder / "model_compression.csv", "w") as out:
-        out.write("pin_dbm,cg_db\n")
-        out.writelines("%.2f,%.4f\n" % row for row in curve)
     with open(folder / "model_if.csv", "w") as out:
         out.write("f_hz,cg_db,held_zt_ohm\n")
         for f, gain in response:
@@ -252,31 +281,20 @@ def main():
         out.writelines("%g,%.5f,%.5f\n" % row for row in dac)
 
     step = min(dac, key=lambda row: abs(row[0] - env["SIGNOFF_TEMP"]))[1]
-    print("p1db_dbm = %.3f (model)" % p1db)
-    print("iip3_dbm = %.3f (model)" % iip3)
-    print("cg_db = %.3f (model)" % cg_db)
+    tcr_ac = blocks.load["tcr_ac"]
+    print_chain(model)
     print("cg_channel_db = %.3f (transistors, 200 lo cycles)" % cg_channel)
     print("cg_error_db = %.3f" % abs(cg_db - cg_channel))
     print("cg_5mhz_db = %.3f (model, lo running)" % (20 * math.log10(model.gain_against_if(5e6))))
-    for block in ("vi", "tia"):
-        if limits[block] is None:
-            print("%s: no 1 dB compression within its curve" % block)
-        else:
-            print("p1db_%s_dbm = %.3f" % (block, limits[block]))
-    print("vi_gain_at_p1db_db = %.3f" % (20 * math.log10(model.vi_gain_change(p1db))))
+    print("tcr_ohm = %.1f (model)" % model.tcr)
+    print("tcr_ac_ohm = %.1f" % tcr_ac)
+    print("tcr_error_pct = %.4g" % (100 * abs(model.tcr - tcr_ac) / tcr_ac))
+    print("tcr_mix_ohm = %.1f (model)" % model.tcr_mix)
+    print("zbb_ohm = %.1f (model)" % model.z_bb)
     print("nf_db = %.3f (model, estimate from .noise)" % figure["nf_db"])
     print("f_front_db = %.3f" % (10 * math.log10(f_front)))
     print("g_front_ms = %.3f" % (1e3 * g_front))
     print("if_share = %.4f" % figure["if_share"])
-    print("load_ratio = %.4f" % ratio)
-    print("tcr_ohm = %.1f" % model.tcr)
-    print("tcr_ac_ohm = %.1f" % load["tcr_ac"])
-    print("tcr_mix_ohm = %.1f" % model.tcr_mix)
-    print("zbb_ohm = %.1f (model)" % model.z_bb)
-    print("load_share = %.4f" % model.share)
-    print("a_in = %.4f" % blocks.a_in)
-    print("gm_ms = %.3f" % (1e3 * model.g_m))
-    print("zt_ohm = %.1f" % model.z_t)
     print("gbw_mhz = %.1f" % (blocks.gbw / 1e6))
     print("dac_step_mv = %.4f" % step)
 

@@ -16,8 +16,8 @@ xvi gp gn dp dn gct ib_vi vdd vss eupra_vi
 xload dp dn sp sn vdd vss eupra_load
 xlobuf lo_p lo_n lop lon vdd vss eupra_lobuf
 xcore sp sn lop lon bbp bbn mix_p mix_n if_p if_n if_p if_n cmc cmc
-+ vcm ib_ota ib_cmfb ib_dac trim4 trim3 trim2 trim1 trim0 vdd vss eupra_core
-xbias ibias vcm ib_vi ib_ota ib_cmfb ib_dac vdd vss eupra_bias
++ vcm ib_ota ib_dac trim4 trim3 trim2 trim1 trim0 vdd vss eupra_core
+xbias ibias vcm ib_vi ib_ota ib_dac vdd vss eupra_bias
 
 * mixer port shorted through a noiseless sense, opened for its admittance
 rport mix_p mix_n 0.01 noisy=0
@@ -33,12 +33,10 @@ noise v(mix_p, mix_n) vrf lin 1 2.45e9 2.45e9 1
 setplot noise1
 write model_front_noise.raw
 
-* gain of the input network, and the current into the shorted port
+* gain of the input network
 ac lin 1 2.45e9 2.45e9
 let a_in = mag(v(gp) - v(gn)) / vavail
-let g_mix = mag(v(mix_p) - v(mix_n)) / 0.01 / vavail
 echo "a_in = $&a_in"
-echo "g_mix_s = $&g_mix"
 
 * port admittance, rf off
 alter vrf ac = 0

@@ -30,6 +30,7 @@ xq rf_q lo_p_src lo_n_src if_p_q if_n_q vdd_q bench
 
 .control
 set num_threads=1
+option klu
 save v(if_p_i) v(if_n_i) v(if_p_q) v(if_n_q)
 
 * The gain bench runs 400 lo cycles. 200 cycles, the last 50 averaged, read within 0.01 dB of

@@ -1,10 +1,12 @@
 """Noise figure estimate from .noise, with the ota noise gain that the switching mixer presents.
 
 The rf deck gives the front end's noise factor and current gain at 2.45 GHz with the mixer held,
-and z_bb from a transient with the lo running. The if deck gives the held channel's output noise
-at 1 MHz with a noiseless z_bb across the ota inputs, so every if-side source, the ota's among
-them, takes the noise gain of the switching mixer, and the transresistance in that state. The rf
-side's noise is counted at 2.45 GHz only, and the bench's own resistors not at all.
+its noise at 3 f_lo and 5 f_lo, and z_bb from a transient with the lo running. The if deck gives
+the held channel's output noise at 1 MHz with a noiseless z_bb across the ota inputs, so every
+if-side source, the ota's among them, takes the noise gain of the switching mixer, and the
+transresistance in that state. The core's devices are left out of the rf side, because the
+switching mixer never converts their rf noise to the if. nf_db counts the rf side at f_lo alone,
+and nf_folded_db adds the bands at 3 f_lo and 5 f_lo with the square-wave lo's 1/n^2 weights.
 """
 
 import math
@@ -21,6 +23,8 @@ R_SOURCE = 50.0
 SENSE_OHM = 0.01
 CHANNEL = "xdut"
 CORE = "xcore"
+SOURCE = ["xdrive", "rrf"]
+HARMONICS = (1, 3, 5)
 
 
 def path_of(device):
@@ -42,8 +46,7 @@ def noise_figure(f_rf, g_rf, zt, s_if, s_core):
     for name, value in (("s_if", s_if), ("s_core", s_core)):
         if not (math.isfinite(value) and value >= 0):
             raise spicerun.MeasurementError("%s = %r is not a noise density" % (name, value))
-    g_conv = 2 / math.pi * g_rf
-    s_source = 2 * g_conv ** 2 * zt ** 2 * BOLTZMANN * T0 * R_SOURCE
+    s_source = source_density(g_rf, zt)
     s_total = f_rf * s_source + s_if
     f_dsb = s_total / s_source
     return {
@@ -52,6 +55,66 @@ def noise_figure(f_rf, g_rf, zt, s_if, s_core):
         "if_share": s_if / s_total,
         "core_share": s_core / s_total,
     }
+
+
+def source_density(g_rf, zt):
+    """The source's output noise at the if from both sidebands of f_lo (V2/Hz)."""
+    g_conv = 2 / math.pi * g_rf
+    return 2 * g_conv ** 2 * zt ** 2 * BOLTZMANN * T0 * R_SOURCE
+
+
+def front_end(devices):
+    """The rf side's noise density at the ota inputs, the core's devices left out, and the source
+    resistor's part of it, from one .noise point's device totals."""
+    source = [name for name in devices if name.split(".")[1:] == SOURCE]
+    if len(source) != 1:
+        raise spicerun.MeasurementError("no single contribution of the source resistor")
+    front = sum(v * v for k, v in devices.items() if path_of(k)[:1] != [CORE])
+    core = sum(v * v for k, v in devices.items() if path_of(k)[:1] == [CORE])
+    return {"front": front, "source": devices[source[0]] ** 2, "core": core}
+
+
+def band_file(n):
+    return "noise_rf.raw" if n == 1 else "noise_rf%d.raw" % n
+
+
+def read_bands(folder, harmonics=HARMONICS):
+    """The front end's noise at each odd harmonic of f_lo, from the rf deck's rawfiles."""
+    bands = {}
+    for n in harmonics:
+        name = band_file(n)
+        try:
+            bands[n] = front_end(spicerun.noise_devices(spicerun.read_raw(Path(folder) / name)))
+        except spicerun.MeasurementError as error:
+            raise spicerun.MeasurementError("%s: %s" % (name, error))
+    return bands
+
+
+def folded_noise_figure(bands, source, g_rf, zt, s_if, s_core):
+    """noise_figure with the rf side's noise folded from the odd harmonics of a square-wave lo.
+
+    bands: {n: the rf side's noise density at the ota inputs at n f_lo}, which must hold n = 1;
+    source: the source resistor's part of it at f_lo. The mixer converts the n-th harmonic at 1/n
+    of the fundamental's amplitude, so each band is weighted by 1/n^2.
+    """
+    if 1 not in bands:
+        raise spicerun.MeasurementError("no rf-side noise at f_lo")
+    if not (math.isfinite(source) and source > 0):
+        raise spicerun.MeasurementError("source density %r is not positive" % source)
+    weighted = {}
+    for n in sorted(bands):
+        density = bands[n]
+        if not (isinstance(n, int) and n > 0 and n % 2 == 1):
+            raise spicerun.MeasurementError("%r is not an odd harmonic" % n)
+        if not (math.isfinite(density) and density >= 0):
+            raise spicerun.MeasurementError("band %d: %r is not a noise density" % (n, density))
+        weighted[n] = density / n ** 2 / source
+    f_rf = sum(weighted.values())
+    result = noise_figure(f_rf, g_rf, zt, s_if, s_core)
+    s_source = source_density(g_rf, zt)
+    s_total = f_rf * s_source + s_if
+    result["band_share"] = {n: f * s_source / s_total for n, f in weighted.items()}
+    return result
 
 
 def set_param(deck, name, value):
@@ -73,17 +136,17 @@ def main():
     figures = spicerun.run(spicerun.compose(env, if_deck, root), folder, "noise_if_op")
     vbb = spicerun.need(figures, "vbb_v", "noise_if_op")
 
+    for n in HARMONICS:
+        (folder / band_file(n)).unlink(missing_ok=True)
     rf_figures = spicerun.run(spicerun.compose(env, set_param(rf_deck, "vbb", vbb), root),
                               folder, "noise_rf")
     zbb = spicerun.need(rf_figures, "zbb_ohm", "noise_rf")
     if not zbb > 0:
         raise spicerun.MeasurementError("noise_rf: z_bb = %g ohm is not positive" % zbb)
+    bands = read_bands(folder)
+    fundamental = bands[1]
+    f_rf = fundamental["front"] / fundamental["source"]
     rf_noise = spicerun.read_raw(folder / "noise_rf.raw")
-    rf_devices = spicerun.noise_devices(rf_noise)
-    source = [name for name in rf_devices if name.split(".")[1:] == ["xdrive", "rrf"]]
-    if len(source) != 1:
-        raise spicerun.MeasurementError("noise_rf: no single contribution of the source resistor")
-    f_rf = rf_noise["onoise_spectrum"][0] ** 2 / rf_devices[source[0]] ** 2
     g_rf = rf_noise["onoise_spectrum"][0] / rf_noise["inoise_spectrum"][0] / SENSE_OHM
 
     # the operating-point run wrote a rawfile of its own, which must not stand in for this one
@@ -97,11 +160,22 @@ def main():
     s_core = sum(v * v for k, v in if_devices.items() if paths[k][:2] == [CHANNEL, CORE])
 
     result = noise_figure(f_rf, g_rf, zt, s_if, s_core)
+    folded = folded_noise_figure({n: band["front"] for n, band in bands.items()},
+                                 fundamental["source"], g_rf, zt, s_if, s_core)
     print("nf_db = %.4f (estimate from .noise)" % result["nf_db"])
     print("nf_dsb_db = %.4f (estimate from .noise)" % result["nf_dsb_db"])
     print("zbb_ohm = %.2f" % zbb)
     print("if_share = %.4f" % result["if_share"])
     print("core_share = %.4f" % result["core_share"])
+
+    # the core's rf noise reaches the held ota inputs only, so it is shown and left out
+    print("rf_core_share = %.4f" % (fundamental["core"] / (fundamental["front"] + fundamental["core"])))
+
+    print("nf_folded_db = %.4f (estimate from .noise)" % folded["nf_db"])
+    print("nf_folded_dsb_db = %.4f (estimate from .noise)" % folded["nf_dsb_db"])
+    for n, share in folded["band_share"].items():
+        print("folded_share_lo%d = %.4f" % (n, share))
+    print("folded_share_if = %.4f" % folded["if_share"])
     print("ng_switching = %.3f" % (1 + zt / zbb))
     print("f_rf_db = %.3f" % (10 * math.log10(f_rf)))
     print("g_rf_ms = %.3f" % (1e3 * g_rf))

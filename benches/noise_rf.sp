@@ -1,4 +1,4 @@
-eupra noise, rf side: v-i stage, load and mixer at 2.45 ghz, and z_bb with the lo running
+eupra noise, rf side: v-i stage, load and mixer at f_lo, 3 f_lo and 5 f_lo, and z_bb with the lo running
 .include $ROOT/cells/eupra.spice
 .include $ROOT/benches/drive.sp
 
@@ -22,8 +22,8 @@ xvi gp gn dp dn gct ib_vi vdd vss eupra_vi
 xload dp dn sp sn vdd vss eupra_load
 xlobuf lo_p lo_n lop lon vdd vss eupra_lobuf
 xcore sp sn lop lon bbp bbn mix_p mix_n if_p if_n bbn bbp cmc cmc
-+ vcm ib_ota ib_cmfb ib_dac trim4 trim3 trim2 trim1 trim0 vdd vss eupra_core
-xbias ibias vcm ib_vi ib_ota ib_cmfb ib_dac vdd vss eupra_bias
++ vcm ib_ota ib_dac trim4 trim3 trim2 trim1 trim0 vdd vss eupra_core
+xbias ibias vcm ib_vi ib_ota ib_dac vdd vss eupra_bias
 
 * ota inputs held through noiseless senses far below the 10 pf shunts' reactance
 rsp bbp bbp_dc 0.01 noisy=0
@@ -41,6 +41,14 @@ set filetype=ascii
 noise v(bbp,bbn) vrf lin 2 2.45e9 2.46e9 1
 setplot noise1
 write noise_rf.raw
+
+* the same at the odd harmonics that the square-wave lo folds down
+noise v(bbp,bbn) vrf lin 2 7.35e9 7.36e9 1
+setplot noise3
+write noise_rf3.raw
+noise v(bbp,bbn) vrf lin 2 12.25e9 12.26e9 1
+setplot noise5
+write noise_rf5.raw
 
 * z_bb: 10 mV across the ota inputs, the dac's steady currents taken out by the held op
 alter vdp dc = 5m

@@ -19,6 +19,7 @@ sfn if_n force hold 0 swforce
 
 .control
 set num_threads=1
+option klu
 save v(if_p) v(if_n) v(vdd)
 
 * unlatched reference: dc operating point at the full supply

@@ -9,7 +9,7 @@ xlobuf lo_p lo_n lop lon vdd vss eupra_lobuf
 
 * drawn core, with both loop breaks strapped
 xcore sp sn lop lon bbp bbn mix_p mix_n if_p if_n if_p if_n cmc cmc
-+ vcm ib_ota ib_cmfb ib_dac trim4 trim3 trim2 trim1 trim0 vdd vss eupra_core
++ vcm ib_ota ib_dac trim4 trim3 trim2 trim1 trim0 vdd vss eupra_core
 
-xbias ibias vcm ib_vi ib_ota ib_cmfb ib_dac vdd vss eupra_bias
+xbias ibias vcm ib_vi ib_ota ib_dac vdd vss eupra_bias
 .ends eupra

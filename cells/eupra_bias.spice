@@ -1,5 +1,5 @@
 * eupra bias mirrors and common-mode reference
-.subckt eupra_bias ibias vcm ib_vi ib_ota ib_cmfb ib_dac vdd vss
+.subckt eupra_bias ibias vcm ib_vi ib_ota ib_dac vdd vss
 
 * input stack
 * the reference current drops across xrshift, which holds the cascode gates above the mirror gates
@@ -10,10 +10,9 @@ xdiode stack gate vss vss sky130_fd_pr__nfet_01v8 w=96 l=6 nf=4 ad=13.92 as=20.8
 * sinks
 xcascvi ib_vi ibias svi vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 xmirrorvi svi gate vss vss sky130_fd_pr__nfet_01v8 w=96 l=6 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74
-xcascota ib_ota ibias sota vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
-xmirrorota sota gate vss vss sky130_fd_pr__nfet_01v8 w=96 l=6 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74
-xcasccmfb ib_cmfb ibias scmfb vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
-xmirrorcmfb scmfb gate vss vss sky130_fd_pr__nfet_01v8 w=96 l=6 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74
+* the ota's reference also sets the cmfb tails, so it takes twice the unit current
+xcascota ib_ota ibias sota vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+xmirrorota sota gate vss vss sky130_fd_pr__nfet_01v8 w=192 l=6 nf=8 ad=27.84 as=34.8 pd=194.32 ps=242.9
 xcascdac ib_dac ibias sdac vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 xmirrordac sdac gate vss vss sky130_fd_pr__nfet_01v8 w=96 l=6 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74
 xcascvcm source_vcm ibias svcm vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
@@ -22,8 +21,8 @@ xmirrorvcm svcm gate vss vss sky130_fd_pr__nfet_01v8 w=96 l=6 nf=4 ad=13.92 as=2
 * common-mode reference
 * vcm is two thirteenths of vdd plus a share of ibias through the divider. The resistors run high
 * at ss_hot_rc, where the supply is low, and low at ff_cold, where it is high, so the terms cancel.
-xsourcediode source_vcm source_vcm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xsourcevcm vcm source_vcm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsourcediode source_vcm source_vcm vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=4 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74
+xsourcevcm vcm source_vcm vdd vdd sky130_fd_pr__pfet_01v8 w=24.84 l=4 nf=2 ad=3.6018 as=7.2036 pd=25.42 ps=50.84
 xrtop11 vdd div10 vss sky130_fd_pr__res_high_po w=0.5 l=29.5
 xrtop10 div10 div9 vss sky130_fd_pr__res_high_po w=0.5 l=29.5
 xrtop9 div9 div8 vss sky130_fd_pr__res_high_po w=0.5 l=29.5

@@ -1,10 +1,9 @@
 * eupra cmfb, resistive sense and lvt pmos error pair
-.subckt eupra_cmfb outp outn vcm cmc ib_cmfb vdd vss
+.subckt eupra_cmfb outp outn vcm cmc bias_p tail_sense tail_ref ref vdd vss
 
-* bias
-xdiode ib_cmfb ib_cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xtails tails ib_cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
-xtailr tailr ib_cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+* tails, mirrors of the ota's bias reference so that its mismatch moves both alike
+xtails tail_sense bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+xtailr tail_ref bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
 
 * common-mode sense
 xrsp outp cm vss sky130_fd_pr__res_high_po w=0.5 l=77
@@ -14,12 +13,14 @@ xcsn outn cm sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * error pair
 * bulks on vdd, so the body effect lifts the sources and keeps the pair saturated when hot
-xsense cmc cm tails vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
-xref ref vcm tailr vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+xsense cmc cm tail_sense vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+xref ref vcm tail_ref vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
 * degeneration sets the cm loop gain, and its bypass capacitor adds phase near the crossing
-xrdeg tails tailr vss sky130_fd_pr__res_high_po w=0.5 l=7.5
-xcdeg tails tailr sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* about a fifth of a first-stage load, its width trimmed by simulation for the systematic cm error
-xdiodeout cmc cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=41.9 l=2 nf=2 ad=6.0755 as=12.151 pd=42.48 ps=84.96
-xdioderef ref ref vss vss sky130_fd_pr__nfet_01v8_lvt w=41.9 l=2 nf=2 ad=6.0755 as=12.151 pd=42.48 ps=84.96
+xrdeg tail_sense tail_ref vss sky130_fd_pr__res_high_po w=0.5 l=2.5
+xcdeg tail_sense tail_ref sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+* output diodes, each two fifths of a first-stage load, width trimmed by simulation for the
+* systematic cm error
+xdiodeout cmc cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=81.9 l=2 nf=3 ad=15.834 as=15.834 pd=110.36 ps=110.36
+xdioderef ref ref vss vss sky130_fd_pr__nfet_01v8_lvt w=81.9 l=2 nf=3 ad=15.834 as=15.834 pd=110.36 ps=110.36
 .ends eupra_cmfb

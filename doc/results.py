@@ -106,19 +106,53 @@ def table(report, values):
     return lines
 
 
-def model_figures(run=RUN):
-    """The model bench's printed figures at each corner, from its command logs."""
+def printed_figures(bench, names, run=RUN):
+    """A command bench's printed figures at each corner, from its command logs."""
     figures = {}
     for corner in CORNERS:
-        log = run / "spec/model" / corner / "command.log"
+        log = run / "spec" / bench / corner / "command.log"
         if not log.exists():
             sys.exit("results: %s is missing" % log)
-        printed = spicerun.parse_figures(log.read_text(), "model")
-        for name in ("cg_db", "cg_channel_db", "cg_error_db", "p1db_dbm", "iip3_dbm", "nf_db"):
+        printed = spicerun.parse_figures(log.read_text(), bench)
+        for name in names:
             if name not in printed:
                 sys.exit("results: %s printed no %s" % (log, name))
         figures[corner] = printed
     return figures
+
+
+def model_figures(run=RUN):
+    """The model's figures at each corner: its gain and noise from the model bench, its
+    compression and intercept from the linearity bench."""
+    model = printed_figures("model", ("cg_db", "cg_channel_db", "cg_error_db", "nf_db"), run)
+    linearity = printed_figures("linearity", ("p1db_dbm", "iip3_dbm"), run)
+    return {corner: dict(model[corner], **linearity[corner]) for corner in CORNERS}
+
+
+def run_minutes(run):
+    """Minutes of one core that each bench's runs took, from the first and last file times of
+    each run folder (every run is one single-threaded ngspice job)."""
+    minutes = {}
+    for log in sorted(run.rglob("*.log.cmd")):
+        folder = log.parent
+        times = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
+        parts = folder.relative_to(run).parts
+        key = parts[1] if parts[0] == "spec" else "/".join(parts[:2])
+        minutes[key] = minutes.get(key, 0.0) + (max(times) - min(times)) / 60
+    if not minutes:
+        sys.exit("results: %s holds no run folders" % run)
+    return minutes
+
+
+def timing_table(runs):
+    lines = ["| Configuration | Bench | Minutes |", "|---|---|---|"]
+    total = 0.0
+    for config, run in runs:
+        for key, value in sorted(run_minutes(run).items(), key=lambda item: -item[1]):
+            lines.append("| %s | %s | %.1f |" % (config, key, value))
+            total += value
+    lines.append("| all | all | %.1f |" % total)
+    return lines
 
 
 def gain_table(values, model):
@@ -209,7 +243,10 @@ def main():
            "200 LO cycles, the gain bench one of 400, both on the extracted core.", ""]
         + gain_table(values, model)
         + ["", "The drawn core alone:", "", verdict_line(core_report, "signoff/eupra_core.toml"), ""]
-        + core_table(core_report, core_values) + ["", END])
+        + core_table(core_report, core_values)
+        + ["", "Minutes of one core that each bench's runs took in the same runs, from the run "
+           "folders' file times:", ""]
+        + timing_table([("eupra", RUN), ("eupra_core", CORE_RUN)]) + ["", END])
     README.write_text(head + body + tail)
     replace_between(DATASHEET, RST_BEGIN, RST_END,
                     datasheet(report, values, core_report, core_values, model))

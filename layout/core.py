@@ -459,13 +459,13 @@ DAC_GROUPS = {"C": "xdac/xunit2_", "D": "xdac/xunit3_", "E": "xdac/xunit4_", "R"
 
 # spines across the bus from left to right, unlisted nets at the star; a blank is a free slot
 BUS = [
-    "sp", "mix_p", "bbp", "", "xota/x1p", "", "xota/zp", "xcmfb/tails", "if_p", "fb_p",
+    "sp", "mix_p", "bbp", "", "first_p", "", "xota/zp", "cmfb_tail_sense", "if_p", "fb_p",
     "*",
-    "lop", "lon", "vdd", "vss", "cmc_ota", "cmc_cmfb", "vcm", "ib_ota", "ib_cmfb", "ib_dac",
+    "lop", "lon", "vdd", "vss", "cmc_ota", "cmc_cmfb", "vcm", "ib_ota", "ib_dac",
     "trim4", "trim3", "trim2", "trim1", "trim0",
-    "fb_n", "if_n", "xcmfb/tailr", "xota/zn", "", "xota/x1n", "", "bbn", "mix_n", "sn",
+    "fb_n", "if_n", "cmfb_tail_ref", "xota/zn", "", "first_n", "", "bbn", "mix_n", "sn",
 ]
-TOP_PORTS = {"if_p", "fb_p", "if_n", "fb_n", "cmc_ota", "cmc_cmfb", "vcm", "ib_cmfb"}
+TOP_PORTS = {"if_p", "fb_p", "if_n", "fb_n", "cmc_ota", "cmc_cmfb", "vcm"}
 
 # the lo tracks run the same length at the bottom of the mixer channel, a free track above them
 EQUAL_TRACKS = [("lop", "lon")]
@@ -545,7 +545,7 @@ def floorplan(c):
 
     # cmfb
     c.row(left=[[seg("xcmfb/xdiodeout")]], right=[[seg("xcmfb/xdioderef")]])
-    c.row(left=[[seg("xcmfb/xtails")], [seg("xcmfb/xdiode")]], right=[[seg("xcmfb/xtailr")]])
+    c.row(left=[[seg("xcmfb/xtails")]], right=[[seg("xcmfb/xtailr")]])
     c.row(left=[quad(c, "xcmfb/xsense", 1)], right=[quad(c, "xcmfb/xref", 1)])
     c.row(left=[quad(c, "xcmfb/xref", 2)], right=[quad(c, "xcmfb/xsense", 2)])
 

@@ -19,20 +19,22 @@ class Blocks:
     a_in: float              # gate voltage over available port voltage
     vi_volts: np.ndarray     # v-i static curve: gate voltage
     vi_amps: np.ndarray      #   and drain current, drains held
+    g_m: float               # v-i transconductance at f_lo into a short (S)
+    y_vi: complex            # v-i output admittance at f_lo, drain mim included (S)
     load: dict               # winding figures of the load transformer
-    r_out: float             # v-i output parallel resistance at f_lo (ohm)
-    ratio: float             # v-i current over mixer-port current, port shorted
+    y_shunt: complex         # coupling mims: admittance across the secondary
+    z_coupling: complex      #   and series impedance on to the mixer port
     r_port: float            # mixer port with the switches off: parallel resistance
     c_port: float            #   and capacitance
     r_on: float              # one mixer switch (ohm)
-    tia_amplitudes: np.ndarray  # held tia, if tone into the ota inputs: current amplitude
-    tia_gains: np.ndarray       #   and output fundamental over it (ohm)
     z_t: float               # tia transresistance at low frequency (ohm)
     z_in: float              # tia input resistance at low frequency (ohm)
     r_f: float
     c_f: float
     c_in: float              # capacitance across the ota inputs
     gbw: float               # ota gain-bandwidth (Hz)
+    tia_amplitudes: np.ndarray = None  # held tia, if tone into the ota inputs: current amplitude
+    tia_gains: np.ndarray = None       #   and output fundamental over it (ohm)
 
 
 def slope(x, y):
@@ -91,28 +93,58 @@ class Channel:
         omega = 2 * math.pi * blocks.f_lo
         load = blocks.load
         self.tcr = transformer.tcr(omega, load["l_p"], load["q_p"], load["q_s"], load["k"])
-        primary = 1 / (1 / self.tcr + 1 / blocks.r_out)
-        self.tcr_mix = blocks.ratio ** 2 * primary
+
+        # norton equivalent of the v-i stage and the load at the secondary, then through the
+        # coupling mims to the mixer port
+        z11, z22, z21 = transformer.open_impedances(omega, load)
+        i_secondary, y_secondary = transformer.norton(z11, z22, z21, blocks.y_vi)
+        y_secondary += blocks.y_shunt
+        z_port = 1 / y_secondary + blocks.z_coupling
+        self.i_norton = i_secondary / (y_secondary * z_port)
+        self.y_norton = 1 / z_port
+        self.tcr_mix = 1 / self.y_norton.real
+
         self.r_mix = 2 * blocks.r_on
-        self.share = self.tcr_mix / (self.tcr_mix + self.r_mix)
-        self.h_load = self.share / blocks.ratio
+        self.share = abs(1 / (1 + self.r_mix * self.y_norton))
+        self.h_load = abs(self.i_norton) * self.share
+
         # The switches carry the port capacitance from one ota input to the other every half
         # lo cycle, which adds 4 f_lo c_port of conductance beside the resistive term.
         conductance = math.pi ** 2 / 8 / blocks.r_port + 4 * blocks.f_lo * blocks.c_port
         self.z_bb = 2 * blocks.r_on + 1 / conductance
         self.s_bb = self.z_bb / (self.z_bb + blocks.z_in)
-        self.g_m = slope(blocks.vi_volts, blocks.vi_amps)
+        self.g_m = blocks.g_m
         self.z_t = abs(blocks.z_t)
-        # the tone gives the tia's shape, the .ac its small-signal value
-        self.tia_scale = self.z_t / blocks.tia_gains[0]
         self.mixer = 2 / math.pi
+
+        # the static curve gives the v-i stage's shape, the lo-frequency run its value
+        self.vi_scale = self.g_m / slope(blocks.vi_volts, blocks.vi_amps)
+
+    @property
+    def tia_scale(self):
+        """The tia tone's describing gain scaled to the .ac transresistance."""
+        b = self.blocks
+        if b.tia_amplitudes is None or b.tia_gains is None:
+            raise ValueError("no tia tone, so no large-signal figure")
+        return self.z_t / b.tia_gains[0]
 
     # small signal
 
+    def terms(self):
+        """Each stage's factor of the zero-if gain, in chain order."""
+        return {
+            "a_in": self.blocks.a_in,
+            "gm": self.g_m,
+            "load": abs(self.i_norton),
+            "share": self.share,
+            "mixer": self.mixer,
+            "zt": self.z_t,
+            "sbb": self.s_bb,
+        }
+
     def conversion_gain(self):
         """Zero-IF voltage gain, IF over available port voltage."""
-        b = self.blocks
-        return b.a_in * self.g_m * self.h_load * self.mixer * self.z_t * self.s_bb
+        return math.prod(self.terms().values())
 
     def transresistance(self, f, z_source):
         """Differential tia transresistance against frequency, source impedance z_source."""
@@ -133,11 +165,12 @@ class Channel:
     def gain_at(self, p_dbm):
         """Conversion gain for one tone of available power p_dbm at an IF inside the band."""
         b = self.blocks
+        scale = self.tia_scale
         amplitude = available_amplitude(p_dbm)
         v_gate = b.a_in * amplitude
-        i_vi = describing_gain(b.vi_volts, b.vi_amps, v_gate) * v_gate
+        i_vi = self.vi_scale * describing_gain(b.vi_volts, b.vi_amps, v_gate) * v_gate
         i_bb = self.mixer * self.h_load * i_vi
-        v_out = tia_gain(b.tia_amplitudes, b.tia_gains, i_bb) * i_bb * self.tia_scale
+        v_out = tia_gain(b.tia_amplitudes, b.tia_gains, i_bb) * i_bb * scale
         return abs(v_out) * self.s_bb / amplitude
 
     def compression_point(self, start=-60.0, step=0.5):
@@ -168,7 +201,7 @@ class Channel:
         b = self.blocks
         points = {"vi": one_db_amplitude(b.vi_volts, b.vi_amps, b.a_in)}
         to_tia = b.a_in * self.g_m * self.mixer * self.h_load
-        gains = np.asarray(b.tia_gains) / b.tia_gains[0]
+        gains = np.asarray(b.tia_gains) * self.tia_scale / self.z_t
         fallen = np.nonzero(gains <= ONE_DB)[0]
         if len(fallen) == 0 or fallen[0] == 0:
             points["tia"] = None
@@ -184,14 +217,14 @@ class Channel:
         """The v-i stage's large-signal gain over its small-signal gain at one input power."""
         b = self.blocks
         v_gate = b.a_in * available_amplitude(p_dbm)
-        return describing_gain(b.vi_volts, b.vi_amps, v_gate) / self.g_m
+        return self.vi_scale * describing_gain(b.vi_volts, b.vi_amps, v_gate) / self.g_m
 
     def intercept_point(self):
         """IIP3 in dBm from the cubic terms of the v-i curve and of the tia's describing gain,
         cascaded."""
         b = self.blocks
         reach_vi = 0.25 * min(-b.vi_volts[0], b.vi_volts[-1])
-        a1, a3 = odd_coefficients(b.vi_volts, b.vi_amps, reach_vi)
+        a1, a3 = self.vi_scale * np.array(odd_coefficients(b.vi_volts, b.vi_amps, reach_vi))
         t1, t3 = tia_cubic(b.tia_amplitudes, np.asarray(b.tia_gains) * self.tia_scale)
         link = self.mixer * self.h_load
         c1 = b.a_in * a1 * link * t1

@@ -52,3 +52,21 @@ def windings(omega, z11, z22, z21):
         "k": mutual / math.sqrt(l_p * l_s),
         "ratio": mutual / l_p,
     }
+
+
+def open_impedances(omega, w):
+    """z11, z22 and z21 of the coupled windings at one frequency."""
+    mutual = w["k"] * math.sqrt(w["l_p"] * w["l_s"])
+    return complex(w["r_p"], omega * w["l_p"]), complex(w["r_s"], omega * w["l_s"]), complex(0, omega * mutual)
+
+
+def norton(z11, z22, z21, y_primary):
+    """Norton equivalent at the secondary of a current source driving the primary.
+
+    The primary is closed by the source's own admittance y_primary. Returns the short-circuit
+    current at the secondary over the source current, and the admittance seen back into the
+    secondary.
+    """
+    v_open = z21 / (1 + y_primary * z11)
+    z_back = z22 - z21 ** 2 * y_primary / (1 + y_primary * z11)
+    return v_open / z_back, 1 / z_back

@@ -90,14 +90,19 @@ def tone(tia, top):
     return amplitudes, np.array([channel.describing_gain(*tia, a) for a in amplitudes])
 
 
+# a lossless 1:1 load with k = 1, which hands the whole v-i current to the mixer
+IDEAL_LOAD = {"l_p": 13.3e-9, "r_p": 1e-9, "l_s": 13.3e-9, "r_s": 1e-9, "k": 1.0,
+              "q_p": OMEGA * 13.3e-9 / 1e-9, "q_s": OMEGA * 13.3e-9 / 1e-9}
+
+
 def blocks_with(vi, tia, top=None):
     amplitudes, gains = tone(tia, top or 0.95 * tia[0][-1])
     return channel.Blocks(
-        f_lo=2.45e9, a_in=1.0, vi_volts=vi[0], vi_amps=vi[1],
-        load={"l_p": 13.3e-9, "q_p": 10.0, "q_s": 10.0, "k": 0.84},
-        r_out=1e12, ratio=1.0, r_port=1e9, c_port=0.0, r_on=0.0,
-        tia_amplitudes=amplitudes, tia_gains=gains,
-        z_t=gains[0], z_in=0.0, r_f=1200.0, c_f=8e-12, c_in=5e-12, gbw=1e15)
+        f_lo=2.45e9, a_in=1.0, vi_volts=vi[0], vi_amps=vi[1], g_m=channel.slope(*vi),
+        y_vi=0j, load=dict(IDEAL_LOAD), y_shunt=0j, z_coupling=0j,
+        r_port=1e9, c_port=0.0, r_on=0.0,
+        z_t=gains[0], z_in=0.0, r_f=1200.0, c_f=8e-12, c_in=5e-12, gbw=1e15,
+        tia_amplitudes=amplitudes, tia_gains=gains)
 
 
 def test_describing_gain_of_a_cubic():
@@ -256,3 +261,133 @@ def test_short_tone_file_fails(tmp_path):
     (tmp_path / "short.dat").write_text("\n".join(rows[: len(rows) // 2]) + "\n")
     with pytest.raises(spicerun.MeasurementError):
         bench.tone_gains(tmp_path / "short.dat")
+
+
+# load, coupling and mixer share
+
+LOAD = {"l_p": 13.3e-9, "r_p": 20.4, "l_s": 66.5e-9, "r_s": 102.4, "k": 0.842}
+
+
+def windings(l_p, r_p, l_s, r_s, k):
+    return {"l_p": l_p, "r_p": r_p, "l_s": l_s, "r_s": r_s, "k": k,
+            "q_p": OMEGA * l_p / r_p, "q_s": OMEGA * l_s / r_s}
+
+
+def channel_with(load, y_vi, y_shunt=0j, z_coupling=0j, r_on=0.0):
+    blocks = blocks_with(cubic(0.02, 0.0, 1.0), cubic(2400.0, 0.0, 1e-3))
+    blocks.load, blocks.y_vi, blocks.y_shunt, blocks.z_coupling, blocks.r_on = (
+        load, y_vi, y_shunt, z_coupling, r_on)
+    return channel.Channel(blocks)
+
+
+def mixer_current(load, y_vi, y_shunt, z_coupling, r_mix):
+    """Mixer current per v-i current, from the mesh and node equations of the whole network."""
+    z11, z22, z21 = transformer.open_impedances(OMEGA, load)
+    # unknowns v1, i1, v2, i2, i_mix; winding currents flow into their ports
+    equations = np.array([
+        [1, -z11, 0, -z21, 0],
+        [0, -z21, 1, -z22, 0],
+        [y_vi, 1, 0, 0, 0],
+        [0, 0, y_shunt, 1, 1],
+        [0, 0, 1, 0, -(z_coupling + r_mix)],
+    ], dtype=complex)
+    sources = np.array([0, 0, 1, 0, 0], dtype=complex)
+    return abs(np.linalg.solve(equations, sources)[4])
+
+
+def test_share_of_a_known_norton_source():
+    # a lossless 1:2 transformer with k = 1, its primary tuned by the v-i capacitance, hands the
+    # mixer i/2 from a norton resistance of 4 / g
+    l_p, n, g = 13.3e-9, 2.0, 1 / 3000.0
+    load = windings(l_p, 1e-9, n ** 2 * l_p, 1e-9, 1.0)
+    chain = channel_with(load, complex(g, 1 / (OMEGA * l_p)), r_on=20.0)
+    assert abs(chain.i_norton) == pytest.approx(1 / n, rel=1e-6)
+    assert chain.tcr_mix == pytest.approx(n ** 2 / g, rel=1e-6)
+    assert chain.share == pytest.approx(12000 / (12000 + 40), rel=1e-6)
+    assert chain.h_load == pytest.approx(0.5 * 12000 / 12040, rel=1e-6)
+
+
+def test_share_against_the_whole_network():
+    y_vi, y_shunt, z_coupling = complex(4.8e-5, 5.07e-3), 1.07e-4j, -243j
+    chain = channel_with(windings(**LOAD), y_vi, y_shunt, z_coupling, r_on=20.0)
+    expected = mixer_current(windings(**LOAD), y_vi, y_shunt, z_coupling, 40.0)
+    assert chain.h_load == pytest.approx(expected, rel=1e-9)
+
+
+def test_gain_is_the_product_of_its_printed_terms():
+    chain = channel_with(windings(**LOAD), complex(4.8e-5, 5.07e-3), 1.07e-4j, -243j, r_on=20.0)
+    assert list(chain.terms()) == ["a_in", "gm", "load", "share", "mixer", "zt", "sbb"]
+    assert math.prod(chain.terms().values()) == pytest.approx(chain.conversion_gain(), rel=1e-12)
+    assert chain.terms()["load"] * chain.terms()["share"] == pytest.approx(chain.h_load, rel=1e-12)
+
+
+def lossier_load(fraction):
+    """The cell's windings with their losses scaled until the tcr is fraction of its own, the
+    inductances and the coupling kept."""
+    def scaled(scale):
+        return windings(LOAD["l_p"], scale * LOAD["r_p"], LOAD["l_s"], scale * LOAD["r_s"], LOAD["k"])
+
+    def tcr(w):
+        return transformer.tcr(OMEGA, w["l_p"], w["q_p"], w["q_s"], w["k"])
+
+    target = fraction * tcr(scaled(1.0))
+    low, high = 1.0, 10.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if tcr(scaled(middle)) > target else (low, middle)
+    assert tcr(scaled(low)) == pytest.approx(target, rel=1e-9)
+    return scaled(low)
+
+
+def test_half_the_tcr_moves_the_gain_as_the_network_predicts():
+    y_vi, y_shunt, z_coupling = complex(4.8e-5, 5.07e-3), 1.07e-4j, -243j
+    load, half = windings(**LOAD), lossier_load(0.5)
+
+    def predicted(lossy, admittance=y_vi):
+        return (mixer_current(lossy, admittance, y_shunt, z_coupling, 40.0)
+                / mixer_current(load, admittance, y_shunt, z_coupling, 40.0))
+
+    before = channel_with(load, y_vi, y_shunt, z_coupling, r_on=20.0)
+    after = channel_with(half, y_vi, y_shunt, z_coupling, r_on=20.0)
+    moved = after.conversion_gain() / before.conversion_gain()
+    assert moved == pytest.approx(predicted(half), rel=1e-9)
+    assert after.tcr == pytest.approx(before.tcr / 2, rel=1e-9)
+
+    # a tcr off by a factor of 2, or a network without the v-i admittance, predicts another move
+    for wrong in (predicted(lossier_load(0.25)), predicted(half, 0j)):
+        assert abs(wrong - predicted(half)) > 1e-3
+
+
+def test_coupling_figures_of_a_known_network():
+    y_shunt, z_coupling = bench.coupling_figures(
+        spicerun.parse_figures((CASES / "coupling_ok.log").read_text()))
+    y_in = complex(1.7e-7, 4.3e-3)
+    assert y_shunt == pytest.approx(0.025 * y_in, rel=1e-9)
+    assert z_coupling == pytest.approx(1 / (0.975 * y_in), rel=1e-9)
+    # the shunt and the series branch take the input current between them
+    assert y_shunt + 1 / z_coupling == pytest.approx(y_in, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["coupling_garbled.log", "coupling_nan.log", "coupling_short.log"])
+def test_bad_coupling_figures_fail(name):
+    with pytest.raises(spicerun.MeasurementError):
+        bench.coupling_figures(spicerun.parse_figures((CASES / name).read_text()))
+
+
+def test_vi_figures_read():
+    g_m, y_out = bench.vi_figures(spicerun.parse_figures((CASES / "vi_ok.log").read_text()))
+    assert g_m == pytest.approx(1.116e-2)
+    assert y_out == pytest.approx(complex(4.76e-5, 5.07e-3))
+
+
+@pytest.mark.parametrize("name", ["vi_short.log", "vi_garbled.log"])
+def test_bad_vi_figures_fail(name):
+    with pytest.raises(spicerun.MeasurementError):
+        bench.vi_figures(spicerun.parse_figures((CASES / name).read_text()))
+
+
+def test_large_signal_needs_the_tia_tone():
+    chain = channel_with(windings(**LOAD), complex(4.8e-5, 5.07e-3))
+    chain.blocks.tia_amplitudes = chain.blocks.tia_gains = None
+    with pytest.raises(ValueError):
+        channel.Channel(chain.blocks).compression_point()

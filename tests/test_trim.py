@@ -1,6 +1,7 @@
 import math
 import os
 import random
+import re
 import subprocess
 import sys
 
@@ -242,4 +243,30 @@ def test_bad_ngspice_output_fails(tmp_path, mode):
     result = run_search(tmp_path, extra=["--ngspice", fake], environment={"FAKE_NGSPICE_MODE": mode})
     assert result.returncode != 0
     assert "trim search failed" in result.stderr
+    assert result.stdout == ""
+
+
+def test_each_operating_point_measured_once(tmp_path):
+    # the trim condition is the sample's condition here, so the final offsets are the search's own
+    result = run_search(tmp_path, temp=27, vdd=1.8)
+    assert result.returncode == 0, result.stderr
+    steps = re.findall(r"^# offset_mv = \S+, common_v = \S+ at (.*)$",
+                       (tmp_path / "trim.log").read_text(), re.MULTILINE)
+    assert len(steps) == len(set(steps)) <= 12
+
+
+def test_fallback_op_runs_again_with_gmin_stepping(tmp_path):
+    fake = os.path.join(CASES, "trim_fake_ngspice.py")
+    result = run_search(tmp_path, extra=["--ngspice", fake], environment={"FAKE_NGSPICE_MODE": "fallback_once"})
+    assert result.returncode == 0, result.stderr
+    log = (tmp_path / "trim.log").read_text()
+    assert "again with gmin stepping" in log
+    assert figures(result.stdout)["trimmed_mv"] == pytest.approx(1.0)
+
+
+def test_fallback_with_gmin_stepping_fails(tmp_path):
+    fake = os.path.join(CASES, "trim_fake_ngspice.py")
+    result = run_search(tmp_path, extra=["--ngspice", fake], environment={"FAKE_NGSPICE_MODE": "fallback_always"})
+    assert result.returncode != 0
+    assert "transient op" in result.stderr.lower()
     assert result.stdout == ""

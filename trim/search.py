@@ -20,6 +20,9 @@ LO_EDGE = 50e-12
 LO_CYCLES = 220
 LO_AVERAGED = 60
 
+# an operating point that source stepping alone could not find
+FALLBACK = re.compile(r"source stepping failed|transient op", re.IGNORECASE)
+
 # lines that void a step: errors, aborted analyses, a missing vector, and
 # the transient fallback, because a transient op can settle a latched state
 FAILURES = re.compile(
@@ -109,9 +112,21 @@ class Session:
             stderr=subprocess.STDOUT,
             text=True,
         )
-        self.run(["set num_threads=1", f"source {os.path.abspath(deck)}"], "loading the deck")
+        # Gmin stepping takes about five times as long as source stepping on this channel, so
+        # each step starts with source stepping alone and falls back to gmin stepping.
+        self.run(["set num_threads=1", f"source {os.path.abspath(deck)}", "option klu",
+                  "option gminsteps=0"], "loading the deck")
 
     def run(self, commands, step):
+        """Runs one step; a step whose operating point fell back is run again with gmin stepping."""
+        text = self.send(commands, step)
+        if FALLBACK.search(text):
+            text = self.send(["option gminsteps=1"] + commands + ["option gminsteps=0"],
+                             step + ", again with gmin stepping")
+        check_output(text, step, commands)
+        return text
+
+    def send(self, commands, step):
         self.count += 1
         marker = f"@@done {self.count}"
         try:
@@ -132,7 +147,6 @@ class Session:
         text = "".join(lines)
         self.log.write(f"# {step}\n{text}")
         self.log.flush()
-        check_output(text, step, commands)
         return text
 
     def close(self):
@@ -152,12 +166,20 @@ class Channel:
         self.session = session
         self.temp = None
         self.vdd = None
+        self.held = {}
 
     def condition(self, temp, vdd):
         self.temp = temp
         self.vdd = vdd
 
     def offset(self, code, phase):
+        """Held-mixer offset, measured once for each code, phase and condition of the sample."""
+        key = (code, phase, self.temp, self.vdd)
+        if key not in self.held:
+            self.held[key] = self.held_offset(code, phase)
+        return self.held[key]
+
+    def held_offset(self, code, phase):
         lo_p, lo_n = (self.vdd, 0.0) if phase == PHASES[0] else (0.0, self.vdd)
         analysis = [
             f"alter vlo_p dc = {lo_p:g}",

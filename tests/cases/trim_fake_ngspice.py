@@ -11,7 +11,10 @@ answers = {
     "missing": "",
     "error": "Error: The operating point could not be simulated successfully.",
     "latched": "offset = 4.9e-6",
+    "fallback_once": "offset = 1e-3",
+    "fallback_always": "offset = 1e-3",
 }
+gmin_stepping = True
 
 for count, line in enumerate(sys.stdin):
     command = line.strip()
@@ -20,6 +23,11 @@ for count, line in enumerate(sys.stdin):
         break
     if mode == "exit" and command == "op":
         sys.exit(1)
+    if command.startswith("option gminsteps="):
+        gmin_stepping = command != "option gminsteps=0"
+    if command == "op" and mode.startswith("fallback") and (mode == "fallback_always" or not gmin_stepping):
+        print("Warning: source stepping failed")
+        print("Note: Transient op started")
     if command.startswith("echo "):
         print(command[5:])
     elif command == "print offset" and answers.get(mode):
