@@ -31,7 +31,7 @@ let supply = v(vdd)
 set supply = "$&supply"
 
 * supply ramp
-tran 5n 20u
+tran 5n 12u
 let ep = abs(v(if_p) - op1.ref_p)
 let en = abs(v(if_n) - op1.ref_n)
 let err = (ep + en + abs(ep - en)) / 2
@@ -43,7 +43,7 @@ let cm_end = (v(if_p)[length(err) - 1] + v(if_n)[length(err) - 1]) / 2
 * both outputs forced to vdd, released at 100 ns
 alter @vdd[pwl] = [ 0 $supply 1u $supply ]
 alter @vhold[pwl] = [ 0 1 100n 1 101n 0 ]
-tran 5n 20u
+tran 5n 12u
 let ep = abs(v(if_p) - op1.ref_p)
 let en = abs(v(if_n) - op1.ref_n)
 let err = (ep + en + abs(ep - en)) / 2
@@ -52,7 +52,7 @@ let last_out = vecmax((err gt 0.01) * index)
 let ts = time[last_out] - 101n
 let cm_end = (v(if_p)[length(err) - 1] + v(if_n)[length(err) - 1]) / 2
 
-* a run whose last point is still outside the band reads as the whole 20 us
+* a run whose last point is still outside the band reads as the whole 12 us
 setplot const
 let settle_ramp = tran1.ts * 1e6
 let settle_forced = tran2.ts * 1e6

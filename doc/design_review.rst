@@ -275,3 +275,111 @@ Review of the first cut
      - The test command (make test) builds its own environment from requirements.txt, and .ci/run
        calls it.
      - .ci/run on a fresh clone with an empty HOME.
+
+Review of the signed-off channel
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - The OTA tail mirrored its own bias diode and the CMFB tails another, and the degenerated
+       CMFB turns a fractional error between them into about 0.5 V times that error at the
+       output (12.6 mV sigma at tt, 59 % of it the OTA's diode). output_cm_mismatch skipped
+       ss_hot, where ten extracted samples read 0.392 to 0.430 V.
+     - serious
+     - One bias reference sets the OTA tail and both CMFB tails, the CMFB output diodes and the
+       vcm source are larger, and vcm is re-centred (design failures, third round).
+     - row output_cm_mismatch over 10 mismatch samples at all five corners; make crossings
+       (doc/crossings.rst).
+   * - E2
+     - At ss_cold the OTA tail cascode sat 12 mV above Vdsat, and 2 mV of threshold on the CMFB
+       output diode turned the common-mode loop's dc gain negative in one sample of ten.
+     - serious
+     - A shorter, wider input pair, a shorter cascode and a re-centred cascode bias keep the
+       cascode more than 0.1 V above Vdsat at ss_cold at the highest common-mode sample
+       (design failures).
+     - rows pm_dm_mismatch, pm_cm_mismatch, dm_feedback_sign and cm_feedback_sign over 10
+       samples at all five corners; headroom_cmfb_pair_mismatch, headroom_bias_mismatch,
+       headroom_tail_mismatch and headroom_tail_cascode_mismatch over 10 samples at ss_cold.
+   * - E3
+     - The noise estimate counted the OTA input pair's noise at 2.45 GHz, which never reaches
+       the IF, and left out the front end's noise folded from 3 f_LO and 5 f_LO.
+     - moderate
+     - The RF-side term leaves out every core device. A second estimate, nf_folded_db, adds the
+       front end's .noise at 3 f_LO and 5 f_LO weighted by 1/9 and 1/25.
+     - noise bench at all five corners prints nf_db, nf_folded_db, rf_core_share and each
+       band's share; row noise_figure reads nf_db, the reported row noise_figure_folded reads
+       nf_folded_db; tests/test_noise.py holds the folded sum on known bands.
+   * - E4
+     - The model's gain divided out its own input network and g_m through a ratio taken from
+       the transistors' mixer current, so model_agreement tested only 2/pi and Z_T.
+     - serious
+     - The gain is built from the blocks alone: the input network, g_m at 2.45 GHz, the load's
+       Norton equivalent at the mixer port from its windings with the V-I stage's output
+       admittance and the core's coupling network, the share against 2 R_on, 2/pi, Z_T and
+       s_bb. No measured mixer current enters it, and the model bench prints each term.
+     - row model_agreement at all five corners; tests/test_model.py (a Norton source of known
+       answer, the share against a network solve, the printed terms against the gain).
+   * - E5
+     - A dead or stuck DAC bit passed every offset row, because the untrimmed offset is far
+       inside 8 mV.
+     - serious
+     - A bench of the DAC's 31 code steps at the held operating point.
+     - row dac_step at tt at -40, 27 and 125 C; planted fault dac_inject_gate_swap (an inject
+       switch typed with its dump switch's gate) caught by it; tests/test_dacstep.py.
+   * - F1
+     - A whole run took about 205 CPU minutes, and the planted compression fault reran the
+       model bench with its zero-IF transient at five corners.
+     - serious
+     - p1db and iip3_stretch read the linearity bench, which runs no transient, so the fault
+       reruns only that. Transient and operating-point decks use KLU, and the trim search
+       measures each held operating point once and starts each one with source stepping
+       (design failures).
+     - the CPU minutes of each bench in the README, from the run that made its tables.
+   * - F2
+     - With TCR_mix of kilohms against 2 R_on under 50 ohm, the share term hides TCR.
+     - serious
+     - The V-I stage's complex output admittance and the coupling network enter the Norton
+       equivalent, and the model's TCR is held against the .ac of the tuned load.
+     - row model_tcr at all five corners; the half-TCR case of tests/test_model.py.
+   * - F4
+     - A reference from vdd and sheet resistance cannot hold the window at every crossing.
+     - moderate
+     - The window stays; the five corners hold over mismatch, and a crossing outside it is
+       listed with its figure.
+     - row output_cm_mismatch; make crossings (doc/crossings.rst, signoff/pending).
+   * - Headroom
+     - The headroom bench stopped with --schematic, because it probed extracted net names.
+     - minor
+     - The probed nets are nets of eupra_core itself, brought out of the OTA and CMFB, whose
+       names the extraction keeps.
+     - headroom bench on the schematic and on the extracted core.
+   * - Loop sign
+     - The loop bench printed 0 degrees for any negative dc loop gain instead of judging the
+       loop's sign.
+     - minor
+     - The bench prints the sign of each loop at dc as a figure of its own, and the margin of a
+       loop that feeds back positively stays 0.
+     - rows dm_feedback_sign and cm_feedback_sign; tests/test_loop.py with an inverted
+       common-mode loop.
+   * - Label
+     - The pending row source_label blamed signoff for labelling channel figures 'schematic'.
+     - minor
+     - The label is right, because every channel bench holds schematic cells and signoff's note
+       names them. The row is gone; the README's source column names the extracted core with
+       the schematic blocks.
+     - README results table.
+   * - Mirror fault
+     - The OTA bias-mirror fault removed three quarters of the mirror, so its p1db catch rode
+       partly on the CMFB losing control (common mode 0.861 V).
+     - minor
+     - The fault now types one finger's width for both output-stage sources. The CMFB keeps
+       control (common mode 0.466 V at tt) and the TIA's swing sets the catch.
+     - planted fault ota_bias_mirror_finger_width, caught by row p1db on the linearity bench.

@@ -337,3 +337,110 @@ planted fault) it read the model's 1 dB point at -28 dBm where the sweep read -3
 TIA's describing gain is measured directly, with a 2.45 MHz tone into the OTA inputs at sixteen
 amplitudes from 20 uA to 1.2 mA, three periods each. The deck takes about a minute, and the
 model's 1 dB point agrees with the .dc sweep within 0.3 dB at tt and ff_cold.
+
+Output common mode over mismatch, third round
+---------------------------------------------
+
+Stepping each threshold by its kit sigma at tt gave a common-mode sigma of 12.6 mV, 59 % of its
+variance from the OTA's own bias diode, which set the OTA tail while a separate diode set the
+CMFB tails. A fractional error between those tails reaches the output as about 0.5 V times the
+error, because the CMFB balances currents through a degenerated pair. Ten samples at ss_hot on
+the extracted core (lostop bench) read 0.392 to 0.430 V, since the row had not sampled ss_hot.
+
+- Attempt 7, reverted: the CMFB output diodes at l = 4 um against the loads' l = 2 um, for four
+  times their area. The two lengths differ by a steady 23 to 24 mV of threshold, which gm/Id
+  turns into a current ratio that moves with temperature, so the built-in common-mode error
+  spread 26 mV over the corners against 18 mV before. Four times the area by width would have
+  cost about 1.3 mW.
+- Attempt 8, reverted: the degeneration cut to 1.2 kohm. Sigma fell from 5.8 to 4.3 mV at
+  ff_cold, but the common-mode margin at ss_hot fell to 62.5 degrees (67.3 with a larger bypass
+  capacitor).
+- Kept: one bias reference (w = 40 um, 40 uA) sets the OTA tail and both CMFB tails, so its own
+  mismatch moves them alike, and the CMFB's own diode is gone. The output diodes keep the loads'
+  length at twice the area and twice the CMFB current, the degeneration is 1.6 kohm with a
+  31 um bypass capacitor, and the vcm source has four times its area, which re-centres vcm.
+  Before mismatch the common mode runs from 0.422 V (ss_hot) to 0.478 V (ff_cold) on the
+  schematic, and the sigma at ff_cold is 4.8 mV by threshold steps. Ten samples at every corner
+  on the extracted core read 0.416 to 0.492 V.
+
+Ten schematic samples at tt read 0.467 to 0.477 V against 0.466 to 0.487 V extracted, and 20
+seeds at ff_cold gave a sigma of 5.9 mV on the schematic against 7.2 mV extracted. The cause is
+not found, so only the extracted run is taken for this row.
+
+Tail cascode without headroom at ss_cold
+----------------------------------------
+
+The OTA tail cascode had 0.132 V against a Vdsat of about 0.119 V at ss_cold, and lost 0.61 V of
+it for every volt that the output common mode rose, so 2 mV of threshold on the CMFB output diode
+turned the common-mode loop's dc gain negative in one of ten samples (loop bench, extracted
+core). The room is vdd less the input pair's source-gate voltage (about 0.8 V for the lvt pair at
+ss, -40 C) less the input common mode, which leaves about 0.35 V for the tail and its cascode.
+Re-centring the common mode with the old pair and cascode left the cascode 0.082 V above Vdsat.
+Fix: the input pair at l = 0.5 um and 720 um a side (360 um2 of gate a device), which lowers its
+source-gate voltage by about 85 mV, the cascode at l = 0.35 um, and its bias diode from 12 to
+34 um, which holds the tail near 0.21 V. The cascode then keeps 0.129 V above Vdsat at ss_cold
+before mismatch and about 0.115 V at the highest extracted sample (schematic probe at that
+common mode). The shorter pair costs 6 dB of the OTA's dc loop gain (57.2 to 51.3 dB at tt) and
+about 1.3 times the input offset sigma, which the offset rows with the LO running carry.
+
+Benches that name the core's ports
+----------------------------------
+
+Removing the core's ib_cmfb port made every bench that instantiates the core or the bias block
+directly fail with 'unknown subckt', and a run started before the layout was rebuilt stopped in
+its transient. Fix: the loop, core, noise and model decks follow the port list, and the layout is
+rebuilt before any channel run (make signoff and .ci/run build it first).
+
+Model gain built from its blocks
+--------------------------------
+
+With no measured mixer current in the gain chain, the short-circuit current at the mixer port
+first read 0.31 dB high at tt on the extracted core. About 0.1 dB came from taking g_m from the
+V-I stage's static curve (11.30 mS) instead of an .ac at 2.45 GHz (11.16 mS), and about 0.22 dB
+from the shunt capacitance at sp and sn, which takes 2.5 % of the secondary current. Fix: g_m
+from the .ac at the LO frequency, and the core's RF input measured as a shunt and a series branch
+(model_coupling.sp). The block-built port current then agrees with the measured one within
+0.004 dB at tt.
+
+A share built from TCR and L_EQ at the primary did not describe the load either. TCR belongs to
+the secondary closed by the reactance that gives the primary its largest parallel resistance (a
+32 fF capacitor), while the channel closes it with the coupling MIMs and the mixer, which leaves
+the primary at 70 to 80 ohm in parallel. Fix: the load's Norton equivalent at the mixer port from
+the windings' impedances, with the V-I stage's complex output admittance on the primary, and TCR
+held against the .ac of the tuned load by the row model_tcr.
+
+Scratch decks read the V-I stage wrongly until they ran with the run folder's ngspice start-up
+file: without its HSPICE compatibility mode the V-I stage read 12.86 mS instead of 11.3 mS and
+its output resistance 14.9 kohm instead of 21.0 kohm.
+
+DAC step bench
+--------------
+
+The first dacstep deck measured steps of 0, because each alter failed after 'destroy all' had
+removed the supply vector that the code levels used. Fix: the supply is kept in a shell
+variable. With every code preset to 1e30, a deck whose every op failed would still have printed
+steps of 1.5 mV, twice the limit and no more. Fix: the presets alternate in sign, so an
+unmeasured code reads as a step of about 2e33 mV.
+
+Source stepping alone
+---------------------
+
+Every operating point of the extracted channel fails direct Newton iteration, and the gmin
+stepping that follows takes 3 to 5 s an op in the trim search. Source stepping alone
+(option gminsteps=0) finds the same point within 1 uV in under 1 s, but in one of ten samples at
+ss_cold (lostop bench) it failed and ngspice fell back to a transient op. The decks therefore
+keep ngspice's default, and only the trim search, which reads every step's log, starts each step
+with source stepping and runs a step that fell back again with gmin stepping.
+
+Output common mode at fast devices, high supply and high passives
+-----------------------------------------------------------------
+
+make crossings on the extracted core read 0.531 V with the mixer held at ff, 1.98 V, -40 C and
+passives high, against the 0.40 to 0.50 V window, and 0.410 V at ss, 1.62 V, -40 C, passives
+low. vcm is 2/13 of vdd plus a share of ibias through the divider, so that the supply and the
+resistor corner cancel where the locked corners pair them (high supply with low passives at
+ff_cold, low supply with high passives at ss_hot_rc). At the crossing both terms are high
+together: the supply term alone is 28 mV above its value at 1.8 V, and the resistors add about
+13 % to the ibias share. One shared reference takes the mismatch out of the window but not this
+spread, which needs a vcm that tracks neither the supply nor the sheet resistance. The crossing
+stays listed in signoff/pending.

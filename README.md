@@ -54,10 +54,14 @@ signoff/eupra.toml`, which simulates the channel with the drawn core extracted (
 only) and the rest as schematic at the five corners of the locked limits, and `signoff run
 signoff/eupra_core.toml` on the core alone. The source column says which netlist made each
 figure. 'extracted core' marks a channel run with the core's extracted netlist and the other
-blocks as schematic, as the run's netlists folder shows, because signoff itself labels every
-figure of a models configuration 'schematic'. The rows p1db, iip3_stretch and model_agreement
-come from the Python model, built on block runs of the same netlists at the same corner. The
-noise figure is an estimate from .noise.
+blocks (balun, V-I stage, load, lobuf, bias) as schematic, as the run's netlists folder shows.
+signoff prints such a figure as 'on the schematic', which is right for a bench that holds
+schematic cells, and its note names them. The rows p1db, iip3_stretch, model_agreement and
+model_tcr come from the Python model, built on block runs of the same netlists at the same
+corner. The noise figure is an estimate from .noise. The locked row noise_figure holds nf_db,
+the estimate that the Eupra specification, Rows, defines (the V-I stage at 2.45 GHz, the held
+mixer and OTA at the IF). The reported row noise_figure_folded holds nf_folded_db, which adds the
+front end's noise folded from 3 f_LO and 5 f_LO by the square-wave LO, weighted 1/9 and 1/25.
 Rows named in signoff/pending are not met yet, or not built. The crossing rows run on ff_cold
 moved to 125 C and 1.62 V, and their figures stand in the ff_cold column.
 
@@ -165,26 +169,32 @@ benches reach the core only through its ports.
 |---|---|---|---|
 | gain | deck | three copies of the channel in one 400-cycle transient (RF at 0 and 90 degrees, RF off), last 100 cycles averaged; an .ac of the held mixer and TIA | cg_db, cg_5mhz_db, bw_mhz, power_mw, offset_lo_mv |
 | s11 | deck, scikit-rf post script | .ac of the whole channel from the antenna port with the mixer held, 2.40 to 2.50 GHz | s11_max_db, input_q, gate_gain |
-| noise | command | .noise of the front end and core at 2.45 GHz with the OTA inputs held, Z_bb from a transient with 10 mV across the OTA inputs and the LO running, and .noise of the held channel at 1 MHz with a noiseless Z_bb across the OTA inputs, so every IF-side source takes the switching noise gain | nf_db and nf_dsb_db (estimates from .noise), zbb_ohm, if_share, core_share |
-| offset | command | the trim search of trim/ in one ngspice session a sample | trimmed_mv, untrimmed_mv, code, residual_mv |
+| noise | command | .noise of the front end at 2.45 GHz, 7.35 GHz and 12.25 GHz with the OTA inputs held (the core's devices left out of the RF-side term), Z_bb from a transient with 10 mV across the OTA inputs and the LO running, and .noise of the held channel at 1 MHz with a noiseless Z_bb across the OTA inputs, so every IF-side source takes the switching noise gain | nf_db, nf_dsb_db, nf_folded_db (estimates from .noise), zbb_ohm, if_share, core_share, rf_core_share, the folded shares |
+| offset | command | the trim search of trim/ in one ngspice session a sample, each held operating point measured once | trimmed_mv, untrimmed_mv, code, residual_mv |
 | offset_lo | command | the same search, then one 220-cycle transient with the LO running at the chosen code | running_trimmed_mv, running_untrimmed_mv |
-| loop | deck | Middlebrook double injection at the core's two strap pairs (fb to if, cmc_ota to cmc_cmfb), held mixer as the source | pm_dm_deg, pm_cm_deg |
+| loop | deck | Middlebrook double injection at the core's two strap pairs (fb to if, cmc_ota to cmc_cmfb), held mixer as the source | pm_dm_deg, pm_cm_deg, dm_feedback_sign, cm_feedback_sign |
 | startup | deck | a 1 us supply ramp, and a start with both outputs held at vdd, code 11111, LO held, against a dc point whose common mode is checked | settle_us, cm_ref_v, cm_final_v |
 | ron | deck | a 1 MHz test current into the core's mix_p port at the channel's held operating point | ron_ohm, channel_v |
 | lostop | deck | both LO inputs low, both high, then the mixer held | cm_v, cm_high_v, shift_mv, shift_high_mv, gate_low_v, gate_high_v, cm_held_v |
-| headroom | deck | operating point with the mixer held: bias mirrors' vds less vdsat, and the source-drain voltages of the CMFB pair, the OTA tail and its cascode from the core's nets | bias_margin_v, cmfb_pair_vsd_v, tail_vsd_v, tail_cascode_vsd_v |
+| headroom | deck | operating point with the mixer held: bias mirrors' vds less vdsat, and the source-drain voltages of the CMFB pair, the OTA tail and its cascode at nets of the core that keep their names on the schematic and the extraction | bias_margin_v, cmfb_pair_vsd_v, tail_vsd_v, tail_cascode_vsd_v |
+| dacstep | deck | the 32 trim codes in turn at the held operating point (lo_p high) | step_error_mv, step_min_mv, step_max_mv, worst_step_code |
 | if5 | deck | 300 ns transient with the RF tone at f_LO + 5 MHz | cg_if5_db |
 | resnoise | deck | .noise of a res_high_po against an ideal resistor | noise_ratio |
-| model | command | block runs at the corner (the input network, load current ratio and mixer port admittance at 2.45 GHz, the V-I static curve and output admittance, the load's open-circuit impedances and its tuned primary, the held TIA's describing gain from a 2.45 MHz tone at sixteen amplitudes, its transresistance, feedback and OTA gain, one switch, the DAC at three codes and temperatures, .noise of the front end and of the held channel), the Python model of model/ built on them, and the channel's own zero-IF gain in a 200-cycle transient of two copies (RF at 0 and 90 degrees) | p1db_dbm, iip3_dbm, cg_db, cg_channel_db, cg_error_db, nf_db, tcr_ohm, zbb_ohm and the block figures |
+| model | command | block runs at the corner (the input network and mixer port admittance at 2.45 GHz, the V-I transconductance and complex output admittance at 2.45 GHz, the core's RF input into the shorted mixer port, the load's open-circuit impedances and its tuned primary, the held TIA's transresistance, feedback and OTA gain, one switch, the DAC at three codes and temperatures, .noise of the front end and of the held channel), the Python model of model/ built on them, and the channel's own zero-IF gain in a 200-cycle transient of two copies (RF at 0 and 90 degrees) | cg_db, cg_channel_db, cg_error_db, the gain's terms in dB, tcr_ohm, tcr_ac_ohm, tcr_error_pct, nf_db, zbb_ohm and the block figures |
+| linearity | command | the block runs that compression and IIP3 need (input network, V-I stage, load, the held TIA's describing gain from a 2.45 MHz tone at sixteen amplitudes) and the model, with no transient of the switching channel | p1db_dbm, iip3_dbm, the blocks' own 1 dB points |
 | core | deck (signoff/eupra_core.toml) | the core alone with both straps closed, held mixer | zt_ohm, cm_v |
 | compression | deck (benches/records.toml, `make compression`, outside CI) | one channel, RF tone at f_LO + 2.45 MHz at one available power, 400 LO cycles to settle, then one IF period projected on the tone | cg_db, out_mv, cm_v |
 
 The model reads like its equations (model/transformer.py, model/channel.py). The load's
 TCR is omega Q_EQ L_EQ with Q_EQ = Q_P and L_EQ = L_P (1 + 1/Q_P^2 + k^2 Q_S/Q_P), from the
-load's open-circuit impedances, and the bench checks it against an .ac of the load with its
-secondary tuned for the largest primary resistance. The zero-IF gain is the product of the input
-network, the V-I transconductance, the load's current ratio and its share against the mixer's
-input resistance, 2/pi for the mixer, and the TIA's transresistance. Compression and IIP3 come
+load's open-circuit impedances, and the row model_tcr holds it against an .ac of the load with
+its secondary tuned for the largest primary resistance. The zero-IF gain is built from the
+blocks alone, with no measured mixer current: the input network's voltage gain, the V-I
+transconductance at 2.45 GHz, the load's Norton equivalent at the mixer port (from the windings'
+impedances with the V-I stage's complex output admittance on the primary and the core's coupling
+network on the secondary), its share against the switches' 2 R_on, 2/pi for the mixer, the TIA's
+transresistance and the share of the baseband current that reaches it. The model bench prints
+each term in dB. Compression and IIP3 come
 from the V-I static curve's describing function and cubic term and from the TIA's describing
 gain measured with an IF tone, the IF response
 from R_f, C_f, the capacitance across the OTA inputs and the OTA's gain-bandwidth with the
@@ -224,5 +234,5 @@ signoff/pending printed.
 | signoff/ | the locked limits, eupra.toml (the channel), eupra_core.toml (the drawn core) and pending |
 | trim/ | the test-program trim search |
 | model/ | the Python model of the channel: the transformer relations and the gain, IF response, compression, IIP3 and offset chain |
-| tests/ | pytest tests, with their inputs in tests/cases and the planted faults (two circuit, one layout) in tests/faults |
+| tests/ | pytest tests, with their inputs in tests/cases and the planted faults (three circuit, one layout) in tests/faults |
 | doc/ | the datasheet, design review, design failures, corner crossings, the compression record, the plots and their generators |
