@@ -444,3 +444,13 @@ together: the supply term alone is 28 mV above its value at 1.8 V, and the resis
 13 % to the ibias share. One shared reference takes the mismatch out of the window but not this
 spread, which needs a vcm that tracks neither the supply nor the sheet resistance. The crossing
 stays listed in signoff/pending.
+
+Switch on-resistance after the common mode moved
+------------------------------------------------
+
+With vcm re-centred, the held channel at ss_hot_rc sits at 0.504 V (DAC lift included) instead of
+about 0.48 V, and a whole signoff run read 26.1 ohm for one 96 um switch there against the row's
+25 ohm (ron bench, extracted core). 108 um switches gave 23.2 ohm but a 60.5 ps rise at the switch
+gates at ss_cold against lobuf's 60 ps budget (56.3 ps with 96 um, scratch edge deck on the
+extracted core). Fix: 104 um switches of 16 fingers, which read 24.0 ohm at ss_hot_rc with a
+59.0 ps rise and a 57.7 ps fall at ss_cold.

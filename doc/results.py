@@ -133,8 +133,11 @@ def run_minutes(run):
     """Minutes of one core that each bench's runs took, from the first and last file times of
     each run folder (every run is one single-threaded ngspice job)."""
     minutes = {}
-    for log in sorted(run.rglob("*.log.cmd")):
-        folder = log.parent
+    folders = {log.parent for log in run.rglob("*.log.cmd")}
+    for folder in sorted(folders):
+        # a fault's own folder spans the runs nested in it
+        if any(other != folder and folder in other.parents for other in folders):
+            continue
         times = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
         parts = folder.relative_to(run).parts
         key = parts[1] if parts[0] == "spec" else "/".join(parts[:2])
