@@ -23,6 +23,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ss_hot_rc", "ff_cold"]
 SOURCES = {"schematic": "schematic", "layout": "extracted core", "extracted": "extracted core",
            "c": "extracted core", "rc": "extracted core", "configured": "kit model"}
 CONFIGS = [ROOT / "signoff/eupra.limits.toml", ROOT / "signoff/eupra.toml"]
+MODEL_BENCHES = ("model", "linearity")
 
 
 def load_run(run=RUN):
@@ -94,7 +95,7 @@ def table(report, values):
             else:
                 cells.append("%.4g to %.4g (%d runs)" % (min(numbers), max(numbers), len(numbers)))
         sources = sorted({sources_of.get(e["netlist"], e["netlist"]) for e in entries})
-        if spec["figure"].startswith("model.") and entries:
+        if spec["figure"].split(".")[0] in MODEL_BENCHES and entries:
             sources = ["model on blocks of the " + ", ".join(sources)]
         lines.append("| %s | %s | %s | %s | %s | %s |" % (
             name, limit_text(spec), spec.get("unit", ""), " | ".join(cells), ", ".join(sources),
