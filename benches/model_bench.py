@@ -186,7 +186,7 @@ def block_runs(env, root, folder, tone):
     """The block decks at this corner and the channel model's blocks built on them; the tia's if
     tone, which only the large-signal figures need, runs when tone is set."""
     need = spicerun.need
-    dtemp = noise.T0 - 273.15 - env["SIGNOFF_TEMP"]
+    dtemp = noise.source_dtemp(env)
 
     # input network, v-i stage, load and coupling
     front = run_deck(env, root, folder, "model_front", {"dtemp_source": dtemp})
@@ -259,13 +259,10 @@ def main():
         raise spicerun.MeasurementError("model: %s" % error)
 
     # the held channel's if-side noise with the model's z_bb across the ota inputs
-    dtemp = noise.T0 - 273.15 - env["SIGNOFF_TEMP"]
-    held = run_deck(env, root, folder, "noise_if", {"dtemp_source": dtemp, "zbb": model.z_bb})
+    held = run_deck(env, root, folder, "noise_if",
+                    {"dtemp_source": noise.source_dtemp(env), "zbb": model.z_bb})
     zt_noise = spicerun.need(held, "zt_ohm", "noise_if")
-    if_devices = spicerun.noise_devices(spicerun.read_raw(folder / "noise_if.raw"))
-    paths = {name: noise.path_of(name) for name in if_devices}
-    s_if = sum(v * v for k, v in if_devices.items() if paths[k][:1] == [noise.CHANNEL])
-    s_core = sum(v * v for k, v in if_devices.items() if paths[k][:2] == [noise.CHANNEL, noise.CORE])
+    s_if, s_core = noise.if_side(folder / "noise_if.raw")
     figure = noise.noise_figure(f_front, g_front, zt_noise, s_if, s_core)
 
     # the channel's own zero-if gain at this corner

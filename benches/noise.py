@@ -117,6 +117,21 @@ def folded_noise_figure(bands, source, g_rf, zt, s_if, s_core):
     return result
 
 
+def source_dtemp(env):
+    """The source resistor's offset from the corner's temperature that holds it at 290 K."""
+    return T0 - 273.15 - env["SIGNOFF_TEMP"]
+
+
+def if_side(path):
+    """The held channel's if-side output noise density and the core's part of it (V2/Hz), from
+    the if deck's rawfile."""
+    devices = spicerun.noise_devices(spicerun.read_raw(path))
+    paths = {name: path_of(name) for name in devices}
+    s_if = sum(v * v for k, v in devices.items() if paths[k][:1] == [CHANNEL])
+    s_core = sum(v * v for k, v in devices.items() if paths[k][:2] == [CHANNEL, CORE])
+    return s_if, s_core
+
+
 def set_param(deck, name, value):
     pattern = re.compile(r"^\.param %s = .*$" % name, re.MULTILINE)
     if not pattern.search(deck):
@@ -128,7 +143,7 @@ def main():
     env = spicerun.signoff_env()
     root = Path.cwd()
     folder = Path(env["SIGNOFF_DIR"])
-    dtemp = T0 - 273.15 - env["SIGNOFF_TEMP"]
+    dtemp = source_dtemp(env)
     if_deck = set_param((root / "benches/noise_if.sp").read_text(), "dtemp_source", dtemp)
     rf_deck = set_param((root / "benches/noise_rf.sp").read_text(), "dtemp_source", dtemp)
 
@@ -154,10 +169,7 @@ def main():
     if_figures = spicerun.run(spicerun.compose(env, set_param(if_deck, "zbb", zbb), root),
                               folder, "noise_if")
     zt = spicerun.need(if_figures, "zt_ohm", "noise_if")
-    if_devices = spicerun.noise_devices(spicerun.read_raw(folder / "noise_if.raw"))
-    paths = {name: path_of(name) for name in if_devices}
-    s_if = sum(v * v for k, v in if_devices.items() if paths[k][:1] == [CHANNEL])
-    s_core = sum(v * v for k, v in if_devices.items() if paths[k][:2] == [CHANNEL, CORE])
+    s_if, s_core = if_side(folder / "noise_if.raw")
 
     result = noise_figure(f_rf, g_rf, zt, s_if, s_core)
     folded = folded_noise_figure({n: band["front"] for n, band in bands.items()},
