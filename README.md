@@ -158,41 +158,42 @@ Minutes of one core that each bench's runs took in the same runs, from the run f
 
 | Configuration | Bench | Minutes |
 |---|---|---|
-| eupra | gain | 72.8 |
-| eupra | model | 26.0 |
-| eupra | offset_lo | 21.4 |
-| eupra | noise | 16.2 |
-| eupra | offset | 14.9 |
-| eupra | loop | 10.0 |
-| eupra | linearity | 9.1 |
-| eupra | faults/ota_bias_mirror_finger_width | 8.7 |
-| eupra | if5 | 5.4 |
-| eupra | startup | 3.3 |
-| eupra | faults/dac_inject_gate_swap | 2.3 |
-| eupra | dacstep | 2.2 |
-| eupra | headroom | 0.8 |
-| eupra | lostop | 0.6 |
+| eupra | gain | 76.3 |
+| eupra | model | 29.4 |
+| eupra | offset_lo | 22.2 |
+| eupra | noise | 19.5 |
+| eupra | offset | 17.5 |
+| eupra | loop | 12.9 |
+| eupra | linearity | 9.6 |
+| eupra | faults/ota_bias_mirror_finger_width | 8.6 |
+| eupra | if5 | 8.3 |
+| eupra | dacstep | 3.8 |
+| eupra | faults/dac_inject_gate_swap | 3.1 |
+| eupra | startup | 2.7 |
+| eupra | headroom | 1.2 |
+| eupra | lostop | 0.7 |
+| eupra | faults/bias_shift_resistor_decimal_slip | 0.6 |
 | eupra | s11 | 0.5 |
-| eupra | faults/bias_shift_resistor_decimal_slip | 0.5 |
 | eupra | ron | 0.4 |
 | eupra | cells/eupra_core | 0.2 |
 | eupra | resnoise | 0.0 |
 | eupra_core | drc | 0.3 |
-| eupra_core | faults/layout_missing_via | 0.2 |
 | eupra_core | cells/eupra_core | 0.2 |
+| eupra_core | faults/layout_missing_via | 0.1 |
 | eupra_core | core | 0.1 |
-| all | all | 196.0 |
+| all | all | 218.2 |
 
 <!-- end of results -->
 
 The run that made these tables was `.ci/run` on a fresh clone of the commit before the one that
-added them, alone on 8 cores: 32.8 minutes and 197 CPU minutes (user and system time of the whole
+added them, alone on 8 cores: 36.8 minutes and 218 CPU minutes (user and system time of the whole
 run), against a budget of 150 CPU minutes and 30 minutes, so ci_time stays in signoff/pending.
+The same work took 32.8 minutes and 197 CPU minutes in the run before it, with the same figures.
 The table above gives each bench's share. The gain bench's three-copy zero-IF transient of 400 LO
-cycles takes 13 to 17 minutes a corner (15.4 at tt), the model bench's two-copy transient of 200
-cycles most of its 5 to 6 minutes a corner, the LO-running offset bench about 2.5 minutes a sample,
-most of it its 220-cycle transient, and the noise bench 3.6 minutes a corner, most of it its Z_bb
-transient. Each run also spends about 7 s reading the kit's models. The transients of the
+cycles takes 14 to 18 minutes a corner (15.8 at tt), the model bench's two-copy transient of 200
+cycles most of its 5 to 7 minutes a corner, the LO-running offset bench about 2.2 minutes a sample,
+most of it its 220-cycle transient, and the noise bench about 4 minutes a corner, most of it its
+Z_bb transient. Each run also spends about 7 s reading the kit's models. The transients of the
 switching channel, the startup, loop and lostop decks and the trim search use KLU, which gave the
 same figures within 0.0001 dB (if5 bench at tt) in 15 % less time, and the trim
 search starts each operating point with source stepping alone and measures each one once, which
