@@ -16,9 +16,10 @@ xtail tail_drain ib_ota vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=29 ad=120 a
 xtailcas tail pcas tail_drain tail_drain sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=29 ad=120 as=120 pd=836.2862 ps=836.2862
 
 * input pair
-* short for a low source-gate voltage, which leaves the tail cascode its headroom at ss_cold
-xinp first_p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=720 l=0.5 nf=26 ad=104.4 as=112.4308 pd=727.54 ps=783.5046
-xinn first_n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=720 l=0.5 nf=26 ad=104.4 as=112.4308 pd=727.54 ps=783.5046
+* short for a low source-gate voltage, which leaves the tail cascode its headroom at ss_cold, and
+* 720 um2 a device, because the switching noise gain multiplies its offset with the lo running
+xinp first_p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1440 l=1 nf=52 ad=208.8 as=216.8308 pd=1455.08 ps=1511.0446
+xinn first_n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=1440 l=1 nf=52 ad=208.8 as=216.8308 pd=1455.08 ps=1511.0446
 
 * first-stage loads, mirrors of the cmfb output diode
 xloadp first_p cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=2 nf=8 ad=29 as=36.25 pd=202.32 ps=252.9
@@ -44,8 +45,8 @@ xsrcp outp ib_ota vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=6 ad=21.75 as=2
 xsrcn outn ib_ota vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=6 ad=21.75 as=29 pd=151.74 ps=202.32
 
 * miller compensation
-xrzp first_p zp vss sky130_fd_pr__res_high_po w=1 l=1.5
-xrzn first_n zn vss sky130_fd_pr__res_high_po w=1 l=1.5
-xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=30 l=40
-xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=30 l=40
+xrzp first_p zp vss sky130_fd_pr__res_high_po w=1 l=0.8
+xrzn first_n zn vss sky130_fd_pr__res_high_po w=1 l=0.8
+xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=30 l=48
+xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=30 l=48
 .ends eupra_ota

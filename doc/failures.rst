@@ -454,3 +454,26 @@ about 0.48 V, and a whole signoff run read 26.1 ohm for one 96 um switch there a
 gates at ss_cold against lobuf's 60 ps budget (56.3 ps with 96 um, scratch edge deck on the
 extracted core). Fix: 104 um switches of 16 fingers, which read 24.0 ohm at ss_hot_rc with a
 59.0 ps rise and a 57.7 ps fall at ss_cold.
+
+LO-running offset at the corners of highest noise gain
+------------------------------------------------------
+
+With the LO running, the held-mixer trim leaves the OTA's input offset multiplied by the
+switching noise gain less one, and that gain rises from about 3.5 at tt to about 4.65 at ss_cold
+and ss_hot_rc. Ten mismatch samples of the offset_lo bench read up to 4.78 mV at ss_cold and
+4.73 mV at ss_hot_rc, against 3.23 mV at tt (extracted core). A scratch deck of one device over
+40 samples gave a source-gate spread of 0.55 mV for one 720 um by 0.5 um input device at its
+operating current, and 0.32 mV for a first-stage load, whose gm is 0.8 of the pair's.
+
+A first attempt doubled the pair's width at l = 0.5 (1440 um, 52 fingers). It lowered the
+single device's spread to 0.40 mV, but the pair's doubled drain capacitance and the Miller
+zero resistor put a pole near the crossing, and pm_dm fell from 62.3 to 56.2 degrees at ss_cold
+(loop bench); a 20 % larger C_c alone gave 57.3. With the zero resistor shortened from 1.5 to
+0.8 um and C_c at 30 by 48 um, every phase margin was back above 66 degrees, but the same ten
+samples still read up to 6.2 mV at ss_cold.
+
+Fix: the pair at 1440 um by 1 um (1440 um2 a device, 0.29 mV of spread a device in the scratch
+deck), with the shorter zero resistor and the larger C_c. The offset_lo bench reads 0.79 to
+2.44 mV over the ten samples at ss_cold and ss_hot_rc and 0.66 to 1.60 mV at tt (extracted
+core), pm_dm is 68.8 degrees at ss_cold and pm_cm 67.9 degrees at ss_hot, and the tail cascode
+keeps 0.19 V at ss_cold, where the longer pair needs more source-gate voltage.
