@@ -9,7 +9,7 @@ xdiodecas ib_ota pcas diode diode sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=2 a
 xcasref nb ib_ota vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xcasn nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcassink pcas nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcasdiode pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=2 nf=2 ad=4.93 as=9.86 pd=34.58 ps=69.16
+xcasdiode pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * tail, cascoded because the input common mode follows the outputs through r_f
 xtail tail_drain ib_ota vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=29 ad=120 as=120 pd=836.2862 ps=836.2862

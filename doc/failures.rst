@@ -476,4 +476,7 @@ Fix: the pair at 1440 um by 1 um (1440 um2 a device, 0.29 mV of spread a device 
 deck), with the shorter zero resistor and the larger C_c. The offset_lo bench reads 0.79 to
 2.44 mV over the ten samples at ss_cold and ss_hot_rc and 0.66 to 1.60 mV at tt (extracted
 core), pm_dm is 68.8 degrees at ss_cold and pm_cm 67.9 degrees at ss_hot, and the tail cascode
-keeps 0.19 V at ss_cold, where the longer pair needs more source-gate voltage.
+keeps 0.19 V at ss_cold, where the longer pair needs more source-gate voltage. That larger
+source-gate voltage pushed the cascode toward triode and took the tail source down to 0.204 V over
+ten samples at ss_cold, against headroom_tail's 0.2 V, so the cascode's bias diode was narrowed
+from 34 to 24 um: the tail then keeps 0.234 V and its cascode 0.158 V over the same samples.
