@@ -215,6 +215,7 @@ benches reach the core only through its ports.
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
 | gain | deck | three copies of the channel in one 400-cycle transient (RF at 0 and 90 degrees, RF off), last 100 cycles averaged; an .ac of the held mixer and TIA | cg_db, cg_5mhz_db, bw_mhz, power_mw, offset_lo_mv |
+| gain_one | deck | one copy of the channel, three 200-cycle transients in one session (RF at 0 and 90 degrees, then off), the last 50 cycles of each averaged, so that a mismatch sample is the gain of one part | cg_db, offset_lo_mv |
 | s11 | deck, scikit-rf post script | .ac of the whole channel from the antenna port with the mixer held, 2.40 to 2.50 GHz | s11_max_db, input_q, gate_gain |
 | noise | command | .noise of the front end at 2.45 GHz, 7.35 GHz and 12.25 GHz with the OTA inputs held (the core's devices left out of the RF-side term), Z_bb from a transient with 10 mV across the OTA inputs and the LO running, and .noise of the held channel at 1 MHz with a noiseless Z_bb across the OTA inputs, so every IF-side source takes the switching noise gain | nf_db, nf_dsb_db, nf_folded_db (estimates from .noise), zbb_ohm, if_share, core_share, rf_core_share, the folded shares |
 | offset | command | the trim search of trim/ in one ngspice session a sample, each held operating point measured once | trimmed_mv, untrimmed_mv, code, residual_mv |
