@@ -19,23 +19,20 @@ xcascvcm source_vcm ibias svcm vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=2 a
 xmirrorvcm svcm gate vss vss sky130_fd_pr__nfet_01v8 w=96 l=6 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74
 
 * common-mode reference
-* vcm is two thirteenths of vdd plus a share of ibias through the divider. The resistors run high
-* at ss_hot_rc, where the supply is low, and low at ff_cold, where it is high, so the terms cancel.
+* vcm is half the gate voltage of an nfet diode run at its zero-temperature-coefficient
+* current, so it does not follow the supply, and the resistors set only a ratio
 xsourcediode source_vcm source_vcm vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=4 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74
-xsourcevcm vcm source_vcm vdd vdd sky130_fd_pr__pfet_01v8 w=24.84 l=4 nf=2 ad=3.6018 as=7.2036 pd=25.42 ps=50.84
-xrtop11 vdd div10 vss sky130_fd_pr__res_high_po w=0.5 l=29.5
-xrtop10 div10 div9 vss sky130_fd_pr__res_high_po w=0.5 l=29.5
-xrtop9 div9 div8 vss sky130_fd_pr__res_high_po w=0.5 l=29.5
-xrtop8 div8 div7 vss sky130_fd_pr__res_high_po w=0.5 l=29.5
-xrtop7 div7 div6 vss sky130_fd_pr__res_high_po w=0.5 l=29.5
-xrtop6 div6 div5 vss sky130_fd_pr__res_high_po w=0.5 l=29.5
-xrtop5 div5 div4 vss sky130_fd_pr__res_high_po w=0.5 l=29.5
-xrtop4 div4 div3 vss sky130_fd_pr__res_high_po w=0.5 l=29.5
-xrtop3 div3 div2 vss sky130_fd_pr__res_high_po w=0.5 l=29.5
-xrtop2 div2 div1 vss sky130_fd_pr__res_high_po w=0.5 l=29.5
-xrtop1 div1 vcm vss sky130_fd_pr__res_high_po w=0.5 l=29.5
-xrbottom2 vcm bottom vss sky130_fd_pr__res_high_po w=0.5 l=29.5
-xrbottom1 bottom vss vss sky130_fd_pr__res_high_po w=0.5 l=29.5
+xsourcevcm diode_vcm source_vcm vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=4 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74
+* length set for zero tc at the 18 uA that the divider leaves
+xdiodevcm diode_vcm diode_vcm vss vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xrtop4 diode_vcm top3 vss sky130_fd_pr__res_high_po w=0.5 l=59
+xrtop3 top3 top2 vss sky130_fd_pr__res_high_po w=0.5 l=59
+xrtop2 top2 top1 vss sky130_fd_pr__res_high_po w=0.5 l=59
+xrtop1 top1 vcm vss sky130_fd_pr__res_high_po w=0.5 l=59
+xrbottom4 vcm bottom3 vss sky130_fd_pr__res_high_po w=0.5 l=59
+xrbottom3 bottom3 bottom2 vss sky130_fd_pr__res_high_po w=0.5 l=59
+xrbottom2 bottom2 bottom1 vss sky130_fd_pr__res_high_po w=0.5 l=59
+xrbottom1 bottom1 vss vss sky130_fd_pr__res_high_po w=0.5 l=59
 xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wire loads

@@ -454,3 +454,20 @@ about 0.48 V, and a whole signoff run read 26.1 ohm for one 96 um switch there a
 gates at ss_cold against lobuf's 60 ps budget (56.3 ps with 96 um, scratch edge deck on the
 extracted core). Fix: 104 um switches of 16 fingers, which read 24.0 ohm at ss_hot_rc with a
 59.0 ps rise and a 57.7 ps fall at ss_cold.
+
+Output common mode at the top of the supply
+-------------------------------------------
+
+At tt and 1.98 V the lostop bench read 0.504 V with the mixer held (extracted core), against
+the 0.40 to 0.50 V window, and 0.441 V at 1.62 V. vcm was 2/13 of vdd plus a share of ibias
+through the divider, so it moved by about 58 mV across the supply range, and the locked corners
+pair the high supply only with fast devices and low passives, where the two terms cancel. Fix:
+vcm is half the gate voltage of an nfet_01v8 diode (w = 6 um, l = 4.5 um) fed from the vcm
+mirror at its zero-temperature-coefficient current, about 18 uA once the divider has taken its
+3 uA. The diode's gate voltage moves about 3 mV from -40 to 125 C at tt and about 30 mV from
+ff to ss, the resistors set only a ratio, and their corner moves the diode current by about
+2 %. The held output common mode then reads 0.445 and 0.454 V at tt at 1.62 and 1.98 V, 0.438
+to 0.464 V over ten mismatch samples at each of the five corners, and 0.436 to 0.465 V at the
+crossings. Its noise at 1 MHz falls from 57 to 33 nV/rtHz (scratch .noise of the bias block at
+tt). Because vcm now settles on its own node after the supply ramp, start-up at ss_cold takes
+1.42 us instead of 0.98 us.
