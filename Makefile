@@ -44,11 +44,13 @@ CROSSINGS := ff_hot_low ff_hot_low_rc ss_cold_rc ff_cold_rc ss_hot_high
 CROSSING_BENCHES := loop startup s11 ron lostop noise headroom
 
 # the corner crossings outside CI, recorded in doc/crossings.rst
+# a row with its own supply or temperature adds runs at the crossing, so only the line of the
+# crossing's own conditions is kept
 crossings: $(PYTHON) layout
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner.$$bench \
-	    | head -n 1 | tee build/crossings/$$corner.$$bench.txt; done; done
+	    | grep -m 1 "^$$bench $$corner:" | tee build/crossings/$$corner.$$bench.txt; done; done
 	$(PYTHON) doc/crossings.py
 
 RECORD_CORNERS ?= tt ff_cold

@@ -471,3 +471,13 @@ to 0.464 V over ten mismatch samples at each of the five corners, and 0.436 to 0
 crossings. Its noise at 1 MHz falls from 57 to 33 nV/rtHz (scratch .noise of the bias block at
 tt). Because vcm now settles on its own node after the supply ramp, start-up at ss_cold takes
 1.42 us instead of 0.98 us.
+
+Crossing figures taken at another supply
+----------------------------------------
+
+With the row output_cm_supply in place, make crossings recorded 0.438 V with the mixer held at
+ff_cold_rc, where the run at the crossing's own 1.98 V read 0.448 V. A row with its own supply
+list runs that list at any corner that signoff sim is given, and the target kept the first
+line printed, which came from the 1.62 V run. Fix: the target keeps only the line of the
+crossing's own conditions, so a missing line leaves doc/crossings.py without its figure and it
+stops.
