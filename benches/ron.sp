@@ -3,9 +3,10 @@ eupra mixer switch on-resistance at the held operating point
 .include $ROOT/benches/drive.sp
 
 * lo held with lo_p high, so the switch from mix_p to bbp conducts
+* trim at 11111, where the dac lifts the channel most
 xdut rf_in lo_p lo_n if_p if_n ibias trim4 trim3 trim2 trim1 trim0 vdd 0 eupra
 xdrive rf_in lo_p lo_n if_p if_n ibias trim4 trim3 trim2 trim1 trim0 vdd
-+ 0 vdd 0 vdd 0 0 0 0 eupra_drive
++ 0 vdd 0 vdd vdd vdd vdd vdd eupra_drive
 vdd vdd 0 {vdd}
 
 * test current into the switch's coupling side, taken by the tia's virtual ground

@@ -481,3 +481,14 @@ list runs that list at any corner that signoff sim is given, and the target kept
 line printed, which came from the 1.62 V run. Fix: the target keeps only the line of the
 crossing's own conditions, so a missing line leaves doc/crossings.py without its figure and it
 stops.
+
+Switch on-resistance at full trim code
+--------------------------------------
+
+The DAC lifts the channel most at code 11111, where the ron bench read 25.12 ohm at ss_hot_rc
+(channel at 0.519 V, extracted core) against the row's 25 ohm, while the bench held code
+10000. Fix: the bench holds code 11111. With the vcm above, the channel at ss_hot_rc sits at
+0.505 V and the switch reads 24.11 ohm. At ss_hot the common mode rose from 0.422 to 0.456 V, so
+the switch there went from 21.20 to 23.14 ohm. The switches and lobuf are unchanged, and a
+scratch edge deck on the extracted channel read a 58.6 ps rise and a 57.4 ps fall at the switch
+gates at ss_cold.

@@ -221,7 +221,7 @@ benches reach the core only through its ports.
 | offset_lo | command | the same search, then one 220-cycle transient with the LO running at the chosen code | running_trimmed_mv, running_untrimmed_mv |
 | loop | deck | Middlebrook double injection at the core's two strap pairs (fb to if, cmc_ota to cmc_cmfb), held mixer as the source | pm_dm_deg, pm_cm_deg, dm_feedback_sign, cm_feedback_sign |
 | startup | deck | a 1 us supply ramp, and a start with both outputs held at vdd, code 11111, LO held, against a dc point whose common mode is checked | settle_us, cm_ref_v, cm_final_v |
-| ron | deck | a 1 MHz test current into the core's mix_p port at the channel's held operating point | ron_ohm, channel_v |
+| ron | deck | a 1 MHz test current into the core's mix_p port at the channel's held operating point, code 11111 | ron_ohm, channel_v |
 | lostop | deck | both LO inputs low, both high, then the mixer held | cm_v, cm_high_v, shift_mv, shift_high_mv, gate_low_v, gate_high_v, cm_held_v |
 | headroom | deck | operating point with the mixer held: bias mirrors' vds less vdsat, and the source-drain voltages of the CMFB pair, the OTA tail and its cascode at nets of the core that keep their names on the schematic and the extraction | bias_margin_v, cmfb_pair_vsd_v, tail_vsd_v, tail_cascode_vsd_v |
 | dacstep | deck | the 32 trim codes in turn at the held operating point (lo_p high) | step_error_mv, step_min_mv, step_max_mv, worst_step_code |
