@@ -480,3 +480,41 @@ keeps 0.19 V at ss_cold, where the longer pair needs more source-gate voltage. T
 source-gate voltage pushed the cascode toward triode and took the tail source down to 0.204 V over
 ten samples at ss_cold, against headroom_tail's 0.2 V, so the cascode's bias diode was narrowed
 from 34 to 24 um: the tail then keeps 0.234 V and its cascode 0.158 V over the same samples.
+
+Output common mode at the top of the supply
+-------------------------------------------
+
+At tt and 1.98 V the lostop bench read 0.504 V with the mixer held (extracted core), against
+the 0.40 to 0.50 V window, and 0.441 V at 1.62 V. vcm was 2/13 of vdd plus a share of ibias
+through the divider, so it moved by about 58 mV across the supply range, and the locked corners
+pair the high supply only with fast devices and low passives, where the two terms cancel. Fix:
+vcm is half the gate voltage of an nfet_01v8 diode (w = 6 um, l = 4.5 um) fed from the vcm
+mirror at its zero-temperature-coefficient current, about 18 uA once the divider has taken its
+3 uA. The diode's gate voltage moves about 3 mV from -40 to 125 C at tt and about 30 mV from
+ff to ss, the resistors set only a ratio, and their corner moves the diode current by about
+2 %. The held output common mode then reads 0.445 and 0.454 V at tt at 1.62 and 1.98 V, 0.438
+to 0.464 V over ten mismatch samples at each of the five corners, and 0.436 to 0.465 V at the
+crossings. Its noise at 1 MHz falls from 57 to 33 nV/rtHz (scratch .noise of the bias block at
+tt). Because vcm now settles on its own node after the supply ramp, start-up at ss_cold takes
+1.42 us instead of 0.98 us.
+
+Crossing figures taken at another supply
+----------------------------------------
+
+With the row output_cm_supply in place, make crossings recorded 0.438 V with the mixer held at
+ff_cold_rc, where the run at the crossing's own 1.98 V read 0.448 V. A row with its own supply
+list runs that list at any corner that signoff sim is given, and the target kept the first
+line printed, which came from the 1.62 V run. Fix: the target keeps only the line of the
+crossing's own conditions, so a missing line leaves doc/crossings.py without its figure and it
+stops.
+
+Switch on-resistance at full trim code
+--------------------------------------
+
+The DAC lifts the channel most at code 11111, where the ron bench read 25.12 ohm at ss_hot_rc
+(channel at 0.519 V, extracted core) against the row's 25 ohm, while the bench held code
+10000. Fix: the bench holds code 11111. With the vcm above, the channel at ss_hot_rc sits at
+0.505 V and the switch reads 24.11 ohm. At ss_hot the common mode rose from 0.422 to 0.456 V, so
+the switch there went from 21.20 to 23.14 ohm. The switches and lobuf are unchanged, and a
+scratch edge deck on the extracted channel read a 58.6 ps rise and a 57.4 ps fall at the switch
+gates at ss_cold.
