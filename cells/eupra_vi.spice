@@ -1,13 +1,13 @@
 * v-i converter, common-source pair with cascode
 .subckt eupra_vi gp gn dp dn gct ib_vi vdd vss
 
-* input pair, 1.4 ma a side, the current that keeps the gain near 29 db at tt
+* input pair
 xm1 cp gp vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.2 pd=254 ps=264
 xm2 cn gn vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.2 pd=254 ps=264
 
-* cascode, gates at vdd, leaves 0.7 v across the pair at 1.62 v
-xm3 dp vdd cp vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.6 pd=169 ps=180
-xm4 dn vdd cn vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.6 pd=169 ps=180
+* cascode
+xm3 dp casc cp vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.6 pd=169 ps=180
+xm4 dn casc cn vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.6 pd=169 ps=180
 
 * match shunt, 0.92 kohm across the gates
 xr1 gp gn vss sky130_fd_pr__res_high_po w=2.85 l=6.8
@@ -18,13 +18,24 @@ xc1 gp gn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * load primary tuning, 0.27 pf across the drains
 xc2 dp dn sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
 
-* gate bias replica, one finger of the pair at 25 ua
-xm6 ib_vi ib_vi vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.3 ps=22.9
-xm7 gct ib_vi vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=3.48 pd=12.9 ps=15.5
-xm5 gct gct vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* replica stack, an eighth of the pair and of its cascode
+* The cascodes share the replica cascode's gate, so the pair sits at the replica's vds and the ratio
+* of 8 holds over the supply. The shift resistor holds the replica's gate 0.35 V above its drain,
+* which keeps the stack low enough for its feed at 1.62 V and -40 C. The replica cascode carries
+* three quarters of the replica's current, and its lower vgs offsets the cascodes' DIBL at their
+* higher vds.
+xm5 replica_drain gct vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xm8 casc casc replica_drain vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xr2 gct replica_drain vss sky130_fd_pr__res_high_po w=1 l=22
 
-* centre tap decoupling, 1.8 pf
+* stack feed, 27 and 9 units of ib_vi over 4
+xm6 ib_vi ib_vi vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xm7 casc ib_vi vdd vdd sky130_fd_pr__pfet_01v8 w=216 l=1 nf=27 ad=32.48 as=32.48 pd=232.12 ps=232.12
+xm9 gct ib_vi vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=1 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9
+
+* decoupling, 1.8 pf at the centre tap and 0.8 pf at the cascode gates
 xc3 gct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc4 casc vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * wire estimates
 cw1 gp vss 15f
@@ -33,4 +44,6 @@ cw3 dp vss 20f
 cw4 dn vss 20f
 cw5 cp vss 10f
 cw6 cn vss 10f
+cw7 casc vss 15f
+cw8 replica_drain vss 5f
 .ends eupra_vi
