@@ -1,7 +1,7 @@
 CONFIG := signoff/eupra.toml
 CORE_CONFIG := signoff/eupra_core.toml
 CORNER ?= tt
-BENCHES := gain s11 noise offset offset_lo loop startup ron lostop if5 resnoise headroom model linearity dacstep
+BENCHES := gain s11 noise offset offset_lo loop startup ron lostop if5 resnoise headroom model linearity dacstep vibias
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
