@@ -454,3 +454,42 @@ about 0.48 V, and a whole signoff run read 26.1 ohm for one 96 um switch there a
 gates at ss_cold against lobuf's 60 ps budget (56.3 ps with 96 um, scratch edge deck on the
 extracted core). Fix: 104 um switches of 16 fingers, which read 24.0 ohm at ss_hot_rc with a
 59.0 ps rise and a 57.7 ps fall at ss_cold.
+
+V-I replica stack above its feed's headroom
+-------------------------------------------
+
+The first replica stack put a diode-connected replica cascode on the replica's diode, with its top
+node as the cascode gate, so that the pair sat at vds = vgs like its replica. The vibias bench
+(extracted core) read the cascode gate at 1.52 V at tt and 1.62 V and 1.59 V at ss_cold, so the
+feed's pmos left saturation: the pair carried 0.93 mA a side at tt and 1.62 V against 1.45 mA at
+1.8 V, and 0.38 mA at ss_cold. The ratio still read 0.4 to 1.8 %, because the replica's current
+fell with the pair's, so the ratio row cannot see a starved feed and the bench prints the feed's
+vds less vdsat beside it. Cause: the pair's vgs and the cascode's vgs with body effect add up to
+1.59 V at ss_cold even at a quarter of the replica's current. Fix: the replica runs below its vgs,
+with a resistor from its gate to its drain that carries a second feed's current, which lowers the
+stack by 0.35 V. The cascode gate then sits at 1.30 V at ss_cold with 0.20 V of feed margin.
+
+V-I replica cascode at a low vds
+--------------------------------
+
+A replica cascoded by a device on the cascode gate line, with the replica's gate taken from that
+device's drain, was tried with the cascode gates held at 1.0 to 1.3 V by a scratch source. The
+ratio read 4.6 to 5.0 % high at tt and 1.8 V and 11.3 to 11.8 % high at ff_cold (vibias bench,
+extracted core). Cause: the replica cascode then ran at 0.3 to 0.5 V of vds while the pair's
+cascodes ran at 1.3 to 1.7 V, and at L = 0.15 um DIBL lowers the cascodes' vgs, which put the
+pair's drain 36 to 47 mV above the replica's at tt. Fix: the replica cascode is diode-connected, so
+it runs near 0.8 V, and it carries three quarters of the replica's current on an eighth of the
+cascode's width, which offsets most of the rest. The ratio then reads +0.03, +0.66 and +1.24 % at
+tt and 1.62, 1.8 and 1.98 V, and +2.1 % at ff_cold. The replica with a matching cascode that the
+note on the V-I current over corners asked for is this stack: the pair now carries 1.46 to 1.54 mA
+a side at the five corners.
+
+V-I feed at L = 2 um
+--------------------
+
+With the feed's pmos at L = 2 um, the bias block's V-I sink cascode (xcascvi) kept 0.046 V of vds
+above vdsat at ss_cold (headroom bench, extracted core), against 0.168 V before and the row's
+0.04 V, because the longer diode's vsg sets that cascode's drain. Fix: L = 1 um, which leaves
+0.116 V. The pair's current then moves 4.6 % from 1.62 to 1.98 V at tt instead of 3.8 %. Of that,
+1.2 % is the ratio and about 1.8 % the bench's ibias source, whose 1 Mohm passes 0.36 uA more at
+the higher supply.
