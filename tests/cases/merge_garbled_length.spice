@@ -1,0 +1,3 @@
+.subckt cell a out vss
+X0 out a vss vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2
+.ends cell
