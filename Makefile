@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # benches' post scripts and commands run python3 from the project's environment
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all test signoff layout ci results plots crossings compression $(BENCHES)
+.PHONY: all test signoff layout merge ci results plots crossings compression $(BENCHES)
 
 all: test signoff
 
@@ -20,6 +20,25 @@ $(PYTHON): requirements.txt
 
 layout:
 	$(PYTHON_EXE) layout/core.py
+	$(MAKE) --no-print-directory merge
+
+EXTRACTED := build/extracted/eupra_core.spice
+MERGED := build/merged/eupra_core.spice
+
+# the core's extraction with its parallel fingers merged, which both configurations simulate
+# A layout that does not match its schematic leaves no netlist and still ends the build with
+# success, so that a planted layout fault is judged by signoff's lvs on its own GDS. The
+# benches then fail on the missing netlist. Every other failure stops the build.
+merge:
+	rm -f $(EXTRACTED) $(MERGED)
+	mkdir -p build/merged
+	status=0; signoff extract $(CORE_CONFIG) eupra_core -D merged= --out build/extraction \
+	  > build/merged/extract.log 2>&1 || status=$$?; cat build/merged/extract.log; \
+	if [ $$status -ne 0 ]; then \
+	  grep -q "does not match the schematic" build/merged/extract.log || exit $$status; \
+	  echo "no merged netlist: eupra_core does not match its schematic"; exit 0; \
+	fi; \
+	python3 layout/merge_fingers.py $(EXTRACTED) $(MERGED)
 
 $(BENCHES): $(PYTHON) layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
