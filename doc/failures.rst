@@ -454,3 +454,16 @@ about 0.48 V, and a whole signoff run read 26.1 ohm for one 96 um switch there a
 gates at ss_cold against lobuf's 60 ps budget (56.3 ps with 96 um, scratch edge deck on the
 extracted core). Fix: 104 um switches of 16 fingers, which read 24.0 ohm at ss_hot_rc with a
 59.0 ps rise and a 57.7 ps fall at ss_cold.
+
+Core bench on a false operating point at ss_cold
+------------------------------------------------
+
+With Magic's unmerged netlist, the core bench (signoff/eupra_core.toml) at ss_cold read an
+output common mode of 0.4734 V and 2662.6 ohm under signoff sim (fast ngspice build), against
+0.405 V at vcm. Its operating point had converged without gmin stepping, and a copy of the deck
+that prints every node found the same point with ib_ota at -951 V and the OTA's bias diode node
+at 0.93 V instead of 1.35 V. The deck that signoff wrote, rerun with ngspice alone on either
+build, took gmin stepping and read 0.4105 V and 2671.3 ohm with ib_ota at 0.341 V, and the
+merged netlist reads 0.4109 V and 2670.9 ohm under signoff sim. The row core_transresistance passes on either
+point, so the core's ss_cold figure of 2663 ohm in the last results came from the false one.
+No fix is made yet: the core deck checks neither ib_ota nor the output common mode.

@@ -205,6 +205,18 @@ compression fault reruns only the linearity bench, 9 minutes for five corners in
 
 The drawn core, rendered by doc/layout_plot.py from the GDS that layout/core.py writes.
 
+The channel and the core are simulated from the core's extraction with its parallel fingers
+merged. `make layout` draws the GDS, `signoff extract` writes Magic's netlist into
+build/extracted, and layout/merge_fingers.py writes build/merged/eupra_core.spice, which both
+configurations name as the core's extracted netlist (`make merge` runs the last two steps
+alone). Every set of parallel fingers becomes one instance with w, ad, as, pd and ps summed and
+nf set to the finger count, and every MOS with all four terminals on one net is dropped. The
+extraction carries capacitance only, so the fingers of a device share all their nets and no
+connection changes. At commit 9d11f8a the merge took the 352 MOS instances of Magic's netlist
+(32 of them shorted dummies) to 66 and left its 582 capacitors, 6439.7 fF in all, unchanged. A
+layout that fails the match leaves no netlist, so every bench fails while lvs judges the GDS.
+doc/merged_extraction.rst compares the gain bench on both netlists.
+
 ## Benches
 
 Every channel bench includes benches/drive.sp, the port drive written once: a 50 ohm source
@@ -276,10 +288,10 @@ signoff/pending printed.
 | Path | Contents |
 |---|---|
 | cells/ | one leaf block a file (eupra_balun, eupra_vi, eupra_load, eupra_lobuf, eupra_bias, and the core's children eupra_mixer, eupra_ota, eupra_cmfb, eupra_tiafb, eupra_dac), the core eupra_core.spice and the channel eupra.spice |
-| layout/ | core.py, the klayout.db script that draws the core into build/gds |
+| layout/ | core.py, the klayout.db script that draws the core into build/gds, and merge_fingers.py, which merges the parallel fingers of the core's extraction into build/merged |
 | benches/ | the port drive, one ngspice deck a bench, with its post script or command |
 | signoff/ | the locked limits, eupra.toml (the channel), eupra_core.toml (the drawn core) and pending |
 | trim/ | the test-program trim search |
 | model/ | the Python model of the channel: the transformer relations and the gain, IF response, compression, IIP3 and offset chain |
 | tests/ | pytest tests, with their inputs in tests/cases and the planted faults (three circuit, one layout) in tests/faults |
-| doc/ | the datasheet, design review, design failures, corner crossings, the compression record, the plots and their generators |
+| doc/ | the datasheet, design review, design failures, corner crossings, the compression record, the merged extraction's comparison, the plots and their generators |
