@@ -383,3 +383,91 @@ Review of the signed-off channel
      - The fault now types one finger's width for both output-stage sources. The CMFB keeps
        control (common mode 0.466 V at tt) and the TIA's swing sets the catch.
      - planted fault ota_bias_mirror_finger_width, caught by row p1db on the linearity bench.
+
+Review of the channel with margins over mismatch
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The V-I pair mirrored one 5 um replica finger with its cascode gates at vdd, so DIBL
+       moved its ratio from 50.4 to 62.6 (48 drawn) between 1.62 and 1.98 V at tt, and the
+       single finger set most of an 8.4 % current sigma at ss_hot.
+     - serious
+     - A replica stack of six pair fingers under a diode-connected replica cascode sets the
+       cascode gates, so the pair sits at its replica's vds at a ratio of 8. Its feed is an
+       L = 1 um pmos mirror (design failures, V-I replica stack).
+     - row vi_ratio at tt, 1.62 and 1.98 V (vibias bench); row headroom_vi_feed at ss_cold;
+       row conversion_gain_mismatch over 10 samples at ss_hot on the gain_one bench.
+   * - H3, one channel
+     - The gain deck's three copies draw their own mismatch, so a sampled gain would subtract
+       another part's offset and combine two parts' phases.
+     - serious
+     - The sampled gain runs one copy, with the RF source altered between three transients of
+       one ngspice session (0 degrees, 90 degrees, off).
+     - row conversion_gain_mismatch; the one-copy and three-copy decks compared once at tt
+       (datasheet, zero-IF gain of one part).
+   * - G2
+     - offset_lo_running ran at tt alone, while the switching noise gain, which multiplies the
+       OTA's offset left by the held-mixer trim, is about 4.65 at ss_cold and ss_hot_rc.
+     - moderate
+     - The OTA input pair at 1440 by 1 um a device (720 by 0.5 um before), with the Miller zero
+       resistor shortened and C_c enlarged to keep the phase margins, and the tail cascode's
+       bias diode narrowed to share the ss_cold headroom (design failures).
+     - row offset_lo_running over 10 samples at tt, ss_cold and ss_hot_rc.
+   * - G3
+     - switch_ron held code 10000, while the DAC lifts the channel most at 11111 (25.12 ohm at
+       ss_hot_rc).
+     - minor
+     - The ron bench holds code 11111. The supply-independent vcm of G4 lowers the channel at
+       ss_hot_rc and restores the margin, so the switches and lobuf are unchanged.
+     - row switch_ron at the five corners; the LO edges at ss_cold from a scratch edge deck on
+       the extracted channel (design failures, switch on-resistance at full trim code).
+   * - G4
+     - vcm was two thirteenths of vdd plus a share of ibias, so the output common mode read
+       0.504 V at tt and 1.98 V.
+     - moderate
+     - vcm is half the gate voltage of an nfet diode run from ibias at its zero-temperature-
+       coefficient current, through a resistor ratio (design failures, output common mode at the
+       top of the supply).
+     - row output_cm_supply at tt, 1.62 and 1.98 V; output_cm_mismatch at five corners; make
+       crossings (doc/crossings.rst).
+   * - G5
+     - lobuf's phases cross at 0.28 V at ss_cold, so all four switches are off for about 40 % of
+       each period.
+     - recorded
+     - None. The gain rows run with the LO switching, so the cost is in their figures.
+     - rows conversion_gain and conversion_gain_mismatch.
+   * - Sources
+     - The OTA's output-stage sources (L = 0.5) mirror an L = 1 reference, so their ratio of 7.5
+       runs at 10.1 to 11.8.
+     - minor
+     - None yet. The output swing that the ratio sets is held by p1db, and the power by
+       supply_power.
+     - rows p1db and supply_power.
+   * - Cascode bias
+     - The tail cascode's bias comes from an L = 2 diode against L = 0.35 cascodes.
+     - minor
+     - None. The bias is set for the cascode's headroom at ss_cold, which the headroom rows hold
+       over mismatch.
+     - rows headroom_tail_mismatch and headroom_tail_cascode_mismatch at ss_cold.
+   * - model_tcr
+     - model_tcr compares the TCR relation with an .ac of the same ideal load, so it finds an
+       algebra slip only.
+     - minor
+     - None. The relation's use in the gain is held by model_agreement.
+     - rows model_tcr and model_agreement.
+   * - Noise at 100 kHz, power with the LO running
+     - The IF-side noise at 100 kHz is 1.55 times that at 1 MHz (about 0.4 dB more noise
+       figure), and the power at ff_cold with the LO running is 23.5 mW, where no row looks.
+     - minor
+     - Not done yet. Both belong in the datasheet's integration data, which are listed in
+       signoff/pending.
+     - signoff/pending (datasheet_integration).
