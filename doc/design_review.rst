@@ -470,4 +470,4 @@ Review of the channel with margins over mismatch
      - minor
      - Not done yet. Both belong in the datasheet's integration data, which are listed in
        signoff/pending.
-     - signoff/pending (datasheet_integration).
+     - signoff/pending (macro).
