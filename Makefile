@@ -72,7 +72,7 @@ crossings: $(PYTHON) layout
 	    | grep -m 1 "^$$bench $$corner:" | tee build/crossings/$$corner.$$bench.txt; done; done
 	$(PYTHON) doc/crossings.py
 
-RECORD_CORNERS ?= tt ff_cold
+RECORD_CORNERS ?= tt ss_cold ff_cold
 RECORD_POWERS ?= -40,-30,-26,-23,-20,-17,-14,-11
 
 # gain against input power outside CI, recorded in doc/compression.csv and doc/compression.png

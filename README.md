@@ -212,8 +212,8 @@ configurations name as the core's extracted netlist (`make merge` runs the last 
 alone). Every set of parallel fingers becomes one instance with w, ad, as, pd and ps summed and
 nf set to the finger count, and every MOS with all four terminals on one net is dropped. The
 extraction carries capacitance only, so the fingers of a device share all their nets and no
-connection changes. At commit 9d11f8a the merge took the 352 MOS instances of Magic's netlist
-(32 of them shorted dummies) to 66 and left its 582 capacitors, 6439.7 fF in all, unchanged. A
+connection changes. At commit c6438ac the merge took the 404 MOS instances of Magic's netlist
+(32 of them shorted dummies) to 66 and left its 587 capacitors, 7081.8 fF in all, unchanged. A
 layout that fails the match leaves no netlist, so every bench fails while lvs judges the GDS.
 doc/merged_extraction.rst compares the gain bench on both netlists.
 
@@ -280,7 +280,7 @@ make test      # the tests, in a Python environment built from requirements.txt
 
 `make gain CORNER=tt` runs one bench at one corner, `make crossings` runs the crossings outside
 CI and writes doc/crossings.rst, `make compression` records the gain against input power on
-transistors at tt and ff_cold (the corner of least compression margin) beside the model's curve (doc/compression.csv and
+transistors at tt, ss_cold (the corner of least compression margin in the model) and ff_cold beside the model's curve (doc/compression.csv and
 doc/compression.png), `make results` rewrites the results above and the datasheet's tables
 from the last runs, and `make plots` draws the datasheet's curves from the last run. `bash .ci/run` does what CI does: the tests, the layout, both configurations whole, and
 signoff/pending printed.
