@@ -16,8 +16,8 @@ xtail tail_drain ib_ota vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=29 ad=120 a
 xtailcas tail pcas tail_drain tail_drain sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=29 ad=120 as=120 pd=836.2862 ps=836.2862
 
 * input pair
-* short for a low source-gate voltage, which leaves the tail cascode its headroom at ss_cold, and
-* 720 um2 a device, because the switching noise gain multiplies its offset with the lo running
+* 1440 um2 a device, because the switching noise gain multiplies its offset with the lo running,
+* and wide for a low source-gate voltage, which leaves the tail cascode its headroom at ss_cold
 xinp first_p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1440 l=1 nf=52 ad=208.8 as=216.8308 pd=1455.08 ps=1511.0446
 xinn first_n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=1440 l=1 nf=52 ad=208.8 as=216.8308 pd=1455.08 ps=1511.0446
 
