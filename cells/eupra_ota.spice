@@ -12,18 +12,18 @@ xcassink pcas nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd
 xcasdiode pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * tail, cascoded because the input common mode follows the outputs through r_f
-xtail tail_drain ib_ota vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=29 ad=120 as=120 pd=836.2862 ps=836.2862
-xtailcas tail pcas tail_drain tail_drain sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=29 ad=120 as=120 pd=836.2862 ps=836.2862
+xtail tail_drain ib_ota vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=14 ad=116 as=132.6 pd=804 ps=919
+xtailcas tail pcas tail_drain tail_drain sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=14 ad=116 as=132.6 pd=804 ps=919
 
 * input pair
 * 1440 um2 a device, because the switching noise gain multiplies its offset with the lo running,
 * and wide for a low source-gate voltage, which leaves the tail cascode its headroom at ss_cold
-xinp first_p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1440 l=1 nf=52 ad=208.8 as=216.8308 pd=1455.08 ps=1511.0446
-xinn first_n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=1440 l=1 nf=52 ad=208.8 as=216.8308 pd=1455.08 ps=1511.0446
+xinp first_p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1440 l=1 nf=24 ad=208.8 as=226.2 pd=1446.96 ps=1567.54
+xinn first_n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=1440 l=1 nf=24 ad=208.8 as=226.2 pd=1446.96 ps=1567.54
 
 * first-stage loads, mirrors of the cmfb output diode
-xloadp first_p cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=2 nf=8 ad=29 as=36.25 pd=202.32 ps=252.9
-xloadn first_n cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=2 nf=8 ad=29 as=36.25 pd=202.32 ps=252.9
+xloadp first_p cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=2 nf=4 ad=29 as=43.5 pd=201.16 ps=301.74
+xloadn first_n cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=2 nf=4 ad=29 as=43.5 pd=201.16 ps=301.74
 
 * The input common mode follows the outputs through r_f, and the tail current follows the
 * input common mode, which closes a positive loop around the first stage. These resistors
@@ -39,10 +39,10 @@ xstartn vdd tail first_n vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8
 
 * output stage
 * lvt drivers, so the first stage sits low and the input pair keeps its vsd
-xdrvp outp first_p vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.3 nf=8 ad=29 as=36.25 pd=202.32 ps=252.9
-xdrvn outn first_n vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.3 nf=8 ad=29 as=36.25 pd=202.32 ps=252.9
-xsrcp outp ib_ota vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=6 ad=21.75 as=29 pd=151.74 ps=202.32
-xsrcn outn ib_ota vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=6 ad=21.75 as=29 pd=151.74 ps=202.32
+xdrvp outp first_p vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.3 nf=4 ad=29 as=43.5 pd=201.16 ps=301.74
+xdrvn outn first_n vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.3 nf=4 ad=29 as=43.5 pd=201.16 ps=301.74
+xsrcp outp ib_ota vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=3 ad=29 as=29 pd=201.16 ps=201.16
+xsrcn outn ib_ota vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=3 ad=29 as=29 pd=201.16 ps=201.16
 
 * miller compensation
 xrzp first_p zp vss sky130_fd_pr__res_high_po w=1 l=0.8
