@@ -39,6 +39,7 @@ merge:
 	  echo "no merged netlist: eupra_core does not match its schematic"; exit 0; \
 	fi; \
 	python3 layout/merge_fingers.py $(EXTRACTED) $(MERGED)
+	$(PYTHON_EXE) layout/core.py --couplings
 
 $(BENCHES): $(PYTHON) layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

@@ -419,7 +419,8 @@ class Row:
                     for s in item.stubs:
                         self.stubs.append(Stub(s.net, x(u + s.x), y_item + s.y, s.layer, s.width, s.down, s.floor))
                     for name, x0, y0, x1, y1 in item.parts:
-                        self.parts.append((name, x(u + x0), y_item + y0, x(u + x1), y_item + y1))
+                        xa, xb = sorted((x(u + x0), x(u + x1)))
+                        self.parts.append((name, xa, y_item + y0, xb, y_item + y1))
                     if hasattr(item, "label"):
                         self.shapes.append(("label", item.label, x(u + item.width / 2), 0.2, 0))
                     top = max(top, y_item + item.top)
@@ -853,9 +854,8 @@ class Core:
 
 # floorplan
 
-# dac array of wide units, point-symmetric about its centre: the lower row is the upper row
-# turned about the centre, with the lone unit of bit 2 opposite a dummy
-DAC_WIDE = ["ERGDCGRE", "ERGXDGRE"]
+# dac array point-symmetric about its centre: the lower row is the upper row turned about the centre
+DAC_WIDE = ["ERGDCGRE", "ERGCDGRE"]
 DAC_GROUPS = {"C": "xdac/xunit2_", "D": "xdac/xunit3_", "E": "xdac/xunit4_", "R": "xdac/xref"}
 
 # spines in each bus from the axis outward, unlisted nets after them
@@ -893,18 +893,17 @@ def dac_rows(c):
         for letter in pattern:
             k = taken.get(letter, 0)
             taken[letter] = k + 1
-            if letter == "X":
-                units.append(c.dummy("xdac/xunit4_0"))
-            elif letter == "G":
+            if letter == "G":
                 units.append(c.segment("xdac/xdiode", (k + 1, 4)))
             else:
                 units.append(c.segment(DAC_GROUPS[letter] + str(k)))
         rows.append((units[3::-1], units[4:]))
 
-    # narrow units of the two lowest bits at the ends, bit 1 point-symmetric
+    # narrow units of the two lowest bits at the ends
     rows[0][0].append(c.segment("xdac/xunit1_0"))
     rows[1][1].append(c.segment("xdac/xunit1_1"))
     rows[0][1].append(c.segment("xdac/xunit0_0"))
+    rows[1][0].append(c.segment("xdac/xunit0_1"))
     return rows
 
 
@@ -994,10 +993,102 @@ def floorplan(c):
     c.row("right", right=[[cap("xcmfb/xcdeg")]])
 
 
+# matched sets: common-centroid sets print the offset of their two sides' centroids and the
+# distance between the halves of each side; mirrored pairs print how far one side is from the
+# other's mirror image
+CENTROID_SETS = [
+    ("ota input pair", ["xota/xinp"], ["xota/xinn"]),
+    ("ota loads", ["xota/xloadp"], ["xota/xloadn"]),
+    ("cmfb pair", ["xcmfb/xsense"], ["xcmfb/xref"]),
+    ("feedback resistors", ["xtiafb/xrfp1", "xtiafb/xrfp2"], ["xtiafb/xrfn1", "xtiafb/xrfn2"]),
+    ("dac bit 4 and reference", ["xdac/xunit4_"], [f"xdac/xref{k}" for k in range(4)]),
+    ("dac bit 3 and reference", ["xdac/xunit3_"], [f"xdac/xref{k}" for k in range(4)]),
+    ("dac bit 2 and reference", ["xdac/xunit2_"], [f"xdac/xref{k}" for k in range(4)]),
+    ("dac bit 1 and reference", ["xdac/xunit1_"], [f"xdac/xref{k}" for k in range(4)]),
+    ("dac bit 0 and reference", ["xdac/xunit0_"], [f"xdac/xref{k}" for k in range(4)]),
+]
+MIRROR_SETS = [
+    ("switches on lop", ["xmixer/xm1"], ["xmixer/xm2"]),
+    ("switches on lon", ["xmixer/xm3"], ["xmixer/xm4"]),
+    ("coupling capacitors", ["xmixer/xc1"], ["xmixer/xc2"]),
+    ("feedback capacitors", ["xtiafb/xcfp"], ["xtiafb/xcfn"]),
+    ("input shunts", ["xtiafb/xcsp"], ["xtiafb/xcsn"]),
+    ("compensation capacitors", ["xota/xccp"], ["xota/xccn"]),
+    ("ota tail halves and second stage", ["xota/xdrvp", "xota/xsrcp"], ["xota/xdrvn", "xota/xsrcn"]),
+]
+LO_NETS = ("lop", "lon")
+BASEBAND_NETS = ("bbp", "bbn")
+
+
+def centroid(parts):
+    area = sum((x1 - x0) * (y1 - y0) for _, x0, y0, x1, y1 in parts)
+    x = sum((x1 - x0) * (y1 - y0) * (x0 + x1) / 2 for _, x0, y0, x1, y1 in parts) / area
+    y = sum((x1 - x0) * (y1 - y0) * (y0 + y1) / 2 for _, x0, y0, x1, y1 in parts) / area
+    return x, y
+
+
+def matched_sets(parts):
+    """Rows of the table of matched sets, from the gate, body or plate areas drawn."""
+    def pick(prefixes):
+        found = [p for p in parts if any(p[0] == n or n.endswith("_") and p[0].startswith(n) for n in prefixes)]
+        if not found:
+            raise SystemExit(f"no drawn part of {prefixes}")
+        return found
+
+    rows = []
+    for name, a, b in CENTROID_SETS:
+        pa, pb = pick(a), pick(b)
+        (xa, ya), (xb, yb) = centroid(pa), centroid(pb)
+        axis = centroid(pa + pb)[0]
+        halves = 0.0
+        for side in (pa, pb):
+            left = [p for p in side if (p[1] + p[3]) / 2 < axis]
+            right = [p for p in side if (p[1] + p[3]) / 2 >= axis]
+            if left and right:
+                (x0, y0), (x1, y1) = centroid(left), centroid(right)
+                halves = max(halves, ((x1 - x0) ** 2 + (y1 - y0) ** 2) ** 0.5)
+        rows.append((name, "common centroid", ((xa - xb) ** 2 + (ya - yb) ** 2) ** 0.5, halves))
+    for name, a, b in MIRROR_SETS:
+        (xa, ya), (xb, yb) = centroid(pick(a)), centroid(pick(b))
+        rows.append((name, "mirrored", ((xa + xb) ** 2 + (ya - yb) ** 2) ** 0.5, abs(xa - xb)))
+    return rows
+
+
+def couplings(path):
+    """The four lo-to-baseband capacitances of an extracted netlist, in fF."""
+    found = {(lo, bb): 0.0 for lo in LO_NETS for bb in BASEBAND_NETS}
+    for line in open(path):
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "cC":
+            key = tuple(sorted(words[1:3]))
+            for lo, bb in found:
+                if key == tuple(sorted((lo, bb))):
+                    found[(lo, bb)] += float(words[3]) * 1e15
+    return found
+
+
+def print_couplings(path):
+    if not os.path.exists(path):
+        print(f"lo to baseband coupling: no extraction at {os.path.relpath(path, ROOT)} yet")
+        return
+    found = couplings(path)
+    print(f"lo to baseband coupling, from {os.path.relpath(path, ROOT)}:")
+    print("| lo net | to bbp (fF) | to bbn (fF) | difference |")
+    for lo in LO_NETS:
+        p, n = found[(lo, "bbp")], found[(lo, "bbn")]
+        difference = abs(p - n) / max((p + n) / 2, 1e-9) * 100
+        print(f"| {lo} | {p:.3f} | {n:.3f} | {difference:.1f} % |")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "gds", "eupra_core.gds"))
+    parser.add_argument("--extracted", default=os.path.join(ROOT, "build", "extracted", "eupra_core.spice"))
+    parser.add_argument("--couplings", action="store_true", help="print the lo coupling of the extraction only")
     args = parser.parse_args()
+    if args.couplings:
+        print_couplings(args.extracted)
+        return
     subckts = read_subckts(os.path.join(ROOT, "cells", "eupra_core.spice"), {})
     ports = subckts["eupra_core"]["ports"]
     core = Core("eupra_core", flatten(subckts, "eupra_core", {p: p for p in ports}, "", {}), ports)
@@ -1006,6 +1097,10 @@ def main():
     core.place(BUS, TOP_PORTS, FIRST_TRACKS)
     x0, y0, x1, y1 = core.d.bbox()
     print(f"eupra_core: {x1 - x0:.1f} by {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0) / 1e6:.4f} mm2")
+    print("| matched set | kind | centroid offset or mirror error (um) | distance between halves or sides (um) |")
+    for name, kind, offset, distance in matched_sets(core.parts):
+        print(f"| {name} | {kind} | {offset:.2f} | {distance:.1f} |")
+    print_couplings(args.extracted)
     core.d.write(args.out)
 
 
