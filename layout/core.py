@@ -746,6 +746,10 @@ class Core:
                 ends.append((self.spines[(net, side)], spine_width(net)))
         if net in self.jumpers:
             ends.append((self.jumpers[net][0], STUB))
+        for group in SYMMETRIC_TRACKS:
+            if net in group:
+                ends += [(-x, w) for x, w in ends]
+                ends += [(s.x, s.width) for s in stubs if s.net in group] + [(-s.x, s.width) for s in stubs if s.net in group]
         return min(x - w / 2 for x, w in ends) - 0.3, max(x + w / 2 for x, w in ends) + 0.3
 
     def stack(self, top_ports, first_tracks):
@@ -865,7 +869,12 @@ BUS = {
 }
 TOP_PORTS = {"if_p", "fb_p", "if_n", "fb_n", "cmc_ota", "cmc_cmfb", "vcm", "ib_ota", "ib_dac",
              "trim4", "trim3", "trim2", "trim1", "trim0", "bbp", "bbn"}
-FIRST_TRACKS = ["lop", "lon"]
+FIRST_TRACKS = ["vss", "lop", "lon"]
+
+# the lo lines run the same length either side of the axis, because the switches mirror each
+# onto itself: a line longer on one side couples more to that side's mixer node, and the rf
+# port then carries a differential lo that the mixer turns into output offset
+SYMMETRIC_TRACKS = [("lop", "lon"), ("lo_p", "lo_n")]
 
 
 def lobuf(c, side):
@@ -1018,6 +1027,7 @@ MIRROR_SETS = [
 ]
 LO_NETS = ("lop", "lon")
 BASEBAND_NETS = ("bbp", "bbn")
+MIXER_NETS = ("mix_p", "mix_n")
 
 
 def centroid(parts):
@@ -1055,8 +1065,8 @@ def matched_sets(parts):
 
 
 def couplings(path):
-    """The four lo-to-baseband capacitances of an extracted netlist, in fF."""
-    found = {(lo, bb): 0.0 for lo in LO_NETS for bb in BASEBAND_NETS}
+    """The capacitances of the lo lines to the baseband and mixer nodes of an extracted netlist, in fF."""
+    found = {(lo, other): 0.0 for lo in LO_NETS for other in BASEBAND_NETS + MIXER_NETS}
     for line in open(path):
         words = line.split()
         if len(words) >= 4 and words[0][0] in "cC":
@@ -1073,11 +1083,13 @@ def print_couplings(path):
         return
     found = couplings(path)
     print(f"lo to baseband coupling, from {os.path.relpath(path, ROOT)}:")
-    print("| lo net | to bbp (fF) | to bbn (fF) | difference |")
+    print("| lo net | to bbp (fF) | to bbn (fF) | difference | to mix_p (fF) | to mix_n (fF) | difference |")
     for lo in LO_NETS:
-        p, n = found[(lo, "bbp")], found[(lo, "bbn")]
-        difference = abs(p - n) / max((p + n) / 2, 1e-9) * 100
-        print(f"| {lo} | {p:.3f} | {n:.3f} | {difference:.1f} % |")
+        cells = []
+        for p, n in (BASEBAND_NETS, MIXER_NETS):
+            a, b = found[(lo, p)], found[(lo, n)]
+            cells += [f"{a:.3f}", f"{b:.3f}", f"{abs(a - b) / max((a + b) / 2, 1e-9) * 100:.1f} %"]
+        print(f"| {lo} | " + " | ".join(cells) + " |")
 
 
 def main():
