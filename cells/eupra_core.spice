@@ -4,12 +4,10 @@
 .include eupra_cmfb.spice
 .include eupra_tiafb.spice
 .include eupra_dac.spice
-.include eupra_lobuf.spice
 
-.subckt eupra_core sp sn lo_p lo_n bbp bbn mix_p mix_n if_p if_n fb_p fb_n cmc_ota cmc_cmfb
+.subckt eupra_core sp sn lop lon bbp bbn mix_p mix_n if_p if_n fb_p fb_n cmc_ota cmc_cmfb
 + vcm ib_ota ib_dac trim4 trim3 trim2 trim1 trim0 vdd vss
 
-xlobuf lo_p lo_n lop lon vdd vss eupra_lobuf
 xmixer sp sn lop lon mix_p mix_n bbp bbn vss eupra_mixer
 
 * transresistance amplifier, its two loop breaks brought out as port pairs

@@ -62,4 +62,12 @@ xt1p equal filtered vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 xt2n enable equal vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt2p enable equal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* wire estimates
+cw1 gated_p vss 2f
+cw2 gated_n vss 2f
+cw3 middle_p vss 3f
+cw4 middle_n vss 3f
+cw5 drive_p vss 8f
+cw6 drive_n vss 8f
+cw7 enable vss 5f
 .ends eupra_lobuf

@@ -800,6 +800,13 @@ class Core:
                     self.parts += [(n, x0, base + y0, x1, base + y1) for n, x0, y0, x1, y1 in row.parts]
                     y = base + row.height
 
+                # an up stub and a down stub at one place must not meet
+                for a in stubs:
+                    for b in stubs:
+                        if not a.down and b.down and abs(a.x - b.x) < (a.width + b.width) / 2 + 0.14 \
+                                and a.layer == b.layer and a.net != b.net and level[a.net] >= level[b.net] - 0.3:
+                            raise SystemExit(f"stubs of {a.net} and {b.net} meet at x = {a.x:.2f} in a channel of the {name}")
+
                 # stubs and tracks
                 for s in stubs:
                     ty, half = level[s.net], track_width(s.net) / 2
@@ -869,29 +876,12 @@ BUS = {
 }
 TOP_PORTS = {"if_p", "fb_p", "if_n", "fb_n", "cmc_ota", "cmc_cmfb", "vcm", "ib_ota", "ib_dac",
              "trim4", "trim3", "trim2", "trim1", "trim0", "bbp", "bbn"}
-FIRST_TRACKS = ["vss", "lop", "lon"]
+FIRST_TRACKS = ["lop", "lon", "vss"]
 
 # the lo lines run the same length either side of the axis, because the switches mirror each
 # onto itself: a line longer on one side couples more to that side's mixer node, and the rf
 # port then carries a differential lo that the mixer turns into output offset
-SYMMETRIC_TRACKS = [("lop", "lon"), ("lo_p", "lo_n")]
-
-
-def lobuf(c, side):
-    seg = c.segment
-    n = [seg(f"xlobuf/x{name}n") for name in ("gate" + side + "1", "gate" + side + "2", "middle" + side,
-                                               "cross" + side, "drive" + side, "output" + side)]
-    p = [seg(f"xlobuf/x{name}p") for name in ("gate" + side + "1", "gate" + side + "2", "middle" + side,
-                                               "cross" + side, "drive" + side, "output" + side)]
-    return [n, p]
-
-
-def detector(c):
-    seg = c.segment
-    names = ["e1", "e2", "f1", "f2", "h1", "g1", "g2", "t1", "t2"]
-    n = [seg(f"xlobuf/x{name}n") for name in names]
-    p = [seg(f"xlobuf/x{name}p") for name in names]
-    return [n, p]
+SYMMETRIC_TRACKS = [("lop", "lon")]
 
 
 def dac_rows(c):
@@ -933,16 +923,13 @@ def floorplan(c):
 
     # switches, coupling capacitors and the rf and lo pins on the bottom edge
     pins = [pin("vss", 1.0, True), pin("sp", 2.0, True), pin("vss", 1.0, True), pin("mix_p", 1.0, True),
-            pin("vss", 1.0, True), pin("lo_p", 2.0, False), pin("vss", 1.0, True)]
+            pin("vss", 1.0, True), pin("lop", 2.0, False), pin("vss", 1.0, True)]
     mirrored = [pin("vss", 1.0, True), pin("sn", 2.0, True), pin("vss", 1.0, True), pin("mix_n", 1.0, True),
-                pin("vss", 1.0, True), pin("lo_n", 2.0, False), pin("vss", 1.0, True)]
+                pin("vss", 1.0, True), pin("lon", 2.0, False), pin("vss", 1.0, True)]
     c.row("band", left=[[seg("xmixer/xm1", sd_down=True), seg("xmixer/xm3", sd_down=True)],
                         [flipped(cap("xmixer/xc1"))], pins],
           right=[[seg("xmixer/xm2", sd_down=True), seg("xmixer/xm4", sd_down=True)],
                  [flipped(cap("xmixer/xc2"))], mirrored], ring_down=True)
-
-    # lo buffer, turned so that it meets the switch gates in the channel between them
-    c.row("band", left=lobuf(c, "p") + detector(c), right=lobuf(c, "n"), flip=True)
 
     # dac array, injection switches beside the ota inputs, pin buffers
     for left, right in dac_rows(c):
@@ -995,7 +982,6 @@ def floorplan(c):
     c.row("left", left=[[cap("xtiafb/xcfp")]])
     c.row("left", left=[[cap("xota/xccp")]])
     c.row("left", left=[[cap("xcmfb/xcsp")]])
-    c.row("left", left=[[c.resistor("xlobuf/xr1")], [cap("xlobuf/xc1")]])
     c.row("right", right=[[cap("xtiafb/xcfn")]])
     c.row("right", right=[[cap("xota/xccn")]])
     c.row("right", right=[[cap("xcmfb/xcsn")]])
