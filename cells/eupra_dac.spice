@@ -26,7 +26,7 @@ xinvp4 bit4_n trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 
 xbufn4 bit4 bit4_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbufp4 bit4 bit4_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* bit 0, one narrow unit
+* bit 0, two narrow half units
 * units are long for low gm and lvt to leave the bias sink its headroom at ss_cold
 * the upper bits take units four times wider, which keep the array to few fingers and match the
 * mirror input's own units
@@ -42,7 +42,7 @@ xunit1_1 tail1 ib_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 a
 xinject1 inj bit1_n tail1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdump1 vss bit1 tail1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bit 2, one wide unit
+* bit 2, two half units
 xunit2_0 tail2 ib_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xunit2_1 tail2 ib_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinject2 inj bit2_n tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -41,8 +41,8 @@ xstartn vdd tail first_n vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8
 * lvt drivers, so the first stage sits low and the input pair keeps its vsd
 xdrvp outp first_p vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.3 nf=4 ad=29 as=43.5 pd=201.16 ps=301.74
 xdrvn outn first_n vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.3 nf=4 ad=29 as=43.5 pd=201.16 ps=301.74
-xsrcp outp ib_ota vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=3 ad=29 as=29 pd=201.16 ps=201.16
-xsrcn outn ib_ota vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=3 ad=29 as=29 pd=201.16 ps=201.16
+xsrcp outp ib_ota vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=6 ad=21.75 as=29 pd=151.74 ps=202.32
+xsrcn outn ib_ota vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=6 ad=21.75 as=29 pd=151.74 ps=202.32
 
 * miller compensation
 xrzp first_p zp vss sky130_fd_pr__res_high_po w=1 l=0.8
