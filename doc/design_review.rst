@@ -471,3 +471,79 @@ Review of the channel with margins over mismatch
      - Not done yet. Both belong in the datasheet's integration data, which are listed in
        signoff/pending.
      - signoff/pending (macro).
+
+Review of the core's drawing and the plan's new parts
+-----------------------------------------------------
+
+The layout cases L1 to L5 were found on the first drawing of eupra_core, and F3 and F5 in the
+review of the plan's new parts. The figures below were printed by layout/core.py and read from
+Magic's extraction of the second drawing at commit 03ba28f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - A 37 um met3 bus down the axis put the halves of every cross-quad 65 to 76 um apart in a
+       226 by 581 um cell (0.131 mm2), R_f side by side and DAC bits 2 to 0 18 to 42 um off the
+       reference's centroid.
+     - serious
+     - No bus on the axis: the input pair on the axis as ABBA, BAAB, ABBA rows of 60 um fingers,
+       the loads and the CMFB pair in cross-quads beside it, R_f split in four (two a side, ABBA
+       with end dummies), DAC bits 2 and 0 split in two units each, the buses at the edges of
+       the centre, and nets met only in the centre joined on met1 through the gaps between
+       islands. The input shunts lie over the centre with their vss plate down.
+     - make layout prints the table of matched sets: halves 18.0, 8.4 and 6.4 um apart (input
+       pair, loads, CMFB pair), centroid offsets 0, DAC bits within 3.5 um of the reference's
+       centroid; 249.4 by 301.6 um, 0.0752 mm2; signoff drc, lvs and pex of eupra_core.
+   * - L2
+     - Each supply was one 1.2 um met3 strip, about 17 mV of drop at 2 mA by geometry.
+     - moderate
+     - vdd and vss spines of 2.4 um in both buses under met4, met5 straps of 3.2 um every
+       20 um across the cell with vdd and vss pins at both ends, power tracks of 1.2 um.
+     - signoff drc and lvs of eupra_core; the drop is not simulated, because the extraction
+       carries capacitance only.
+   * - L3
+     - The track order lop, lon, bbn, bbp coupled lon to bbn with 5.58 fF against 2.26 to 2.40 fF
+       for the other three pairs.
+     - moderate
+     - The switches' gates leave upward to a channel of their own and their sources and drains
+       downward to the baseband channel, so no lo track runs beside a baseband track, and lop
+       and lon run the same length either side of the axis.
+     - make layout prints the four lo-to-baseband capacitances: 1.706, 1.729, 1.746 and
+       1.718 fF, within 1.6 % for each lo line; gain bench offset_lo_mv.
+   * - L4
+     - Dummies were separate diffusions 1.6 um from their segment, 324 fF on the tail node.
+     - minor
+     - The input pair's dummies are end fingers of its rows' own diffusion, tied to the tail.
+       The loads and the CMFB pair are single fingers a part with no dummies, because their parts
+       share no column, and the DAC keeps its units as separate diffusions.
+     - signoff lvs (shorted dummies dropped); layout/merge_fingers.py drops 12 shorted dummies.
+   * - L5
+     - 17 pins on a 0.8 um pitch at one edge, bbp 0.8 um from mix_p and sp, no guard ring.
+     - moderate
+     - sp, sn, mix_p, mix_n, lop and lon on the bottom edge at the switches, 1 to 2 um wide,
+       each flanked by vss pins; the IF, strap, bias, vcm, trim and baseband pins on the top
+       edge; the switches in their own grounded tap ring, their ground on the baseband channel's
+       vss track.
+     - signoff drc and lvs of eupra_core; tests/faults/layout_missing_via.patch is caught by
+       lvs.
+   * - F3
+     - A drawn V-I stage's gate resistance is simulated nowhere.
+     - serious
+     - Not drawn yet: the V-I stage is still simulated from its schematic.
+     - listed in signoff/pending as vi_drawn.
+   * - F5
+     - lobuf drawn apart leaves the LO path half modelled.
+     - serious
+     - lobuf was drawn inside the core beside the switches and run on the extracted core. It
+       missed its edges (65 ps at tt with its present sizes, no full swing at ss_cold) and, with
+       its input and middle stages doubled, reached 56 and 62 ps at tt and 71 ps at ss_cold at
+       21.3 mW of supply power, against 20 (design failures, LO buffer inside the core). The core
+       keeps lop and lon as pins until lobuf is redesigned.
+     - listed in signoff/pending as lobuf_drawn, with these figures.

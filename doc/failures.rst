@@ -570,3 +570,56 @@ build, took gmin stepping and read 0.4105 V and 2671.3 ohm with ib_ota at 0.341 
 merged netlist reads 0.4109 V and 2670.9 ohm under signoff sim. The row core_transresistance passes on either
 point, so the core's ss_cold figure of 2663 ohm in the last results came from the false one.
 No fix is made yet: the core deck checks neither ib_ota nor the output common mode.
+
+LO buffer inside the core
+-------------------------
+
+lobuf was moved into eupra_core, beside the switches and turned so that its outputs met the
+switch gates in one channel, and run on Magic's extraction with the fast ngspice build. Three
+forms were tried. With lobuf's present sizes and each chain on one side of the axis, the
+switch-gate edges read 59.5 to 65.3 ps at tt, 47 ps at ff_cold, and the gates never reached 90 %
+of vdd at ss_cold, against 60 ps. With each output stage split in halves on both sides of the
+axis, the drive nets ran across the core and the chain stopped switching at tt (lop between
+-0.03 and 1.37 V, 17.0 mW). With the input and middle stages doubled and the first form, the
+edges read 56.3 and 61.6 ps at tt, 71.2 and 70.6 ps at ss_cold and 45 ps at ff_cold, and the
+channel drew 21.3 mW at tt against 20. Cause: the drawn core adds about 40 fF to each of
+lobuf's drive and middle nets and 69 fF to each LO line, and lobuf's supply current grows with
+every stage made faster. Fix: none yet. The core keeps lop and lon as pins and lobuf stays
+schematic; a faster buffer within the power row needs fewer stages or a lower-power V-I stage.
+
+LO line longer on one side
+--------------------------
+
+With lobuf's p chain on the left of the axis and its n chain on the right, the channel's gain
+bench at tt read an output offset of 14.2 mV with the LO running and no mismatch, against
+-0.008 mV with lobuf outside the core. lop ran over the left coupling capacitor to its driver,
+so it coupled 2.43 fF to mix_p and 1.52 fF to mix_n, and the port carried a differential LO that
+the switches mixed down. Fix: lop and lon run the same span either side of the axis. The
+difference fell to 0.05 fF and the offset to 1.45 mV; with lobuf outside the core and the lo
+pins at the switches, lop couples 2.752 and 2.713 fF to mix_p and mix_n and the offset reads
+0.45 mV.
+
+Stubs of two rows in one channel
+--------------------------------
+
+With lobuf's stages doubled, the core no longer matched its schematic: lop, lon and xota/nb were
+joined to vss. A gate stub rising from the switch row and a vss stub falling from lobuf's row
+sat at one place in the channel between them, with the vss track below the lo tracks, so the
+two met1 wires overlapped. Fix: the script stops on any rising and falling stubs that meet in a
+channel, and the lo tracks are the lowest of their channel.
+
+Tall islands and latch-up spacing
+---------------------------------
+
+Magic's LU.3 failed on an island of the cmfb pair, the OTA tail and the second stage's sources,
+about 40 um wide with 50 to 60 um fingers, because its middle lay more than 15 um from the ring's
+taps. Fix: islands of fingers over 28 um are kept under 27.5 um wide, and the script stops on a
+wider one.
+
+Input shunts over the centre
+----------------------------
+
+The input shunts were drawn over the centre's rows with their vss plate joined by via2 to the vss
+tracks below. Magic refused via2 under the MIM (capm.8) and met3 within 1.34 um of it (capm.11).
+Fix: the via2 cuts sit on a met3 ledge beside the capacitor, and the plate keeps 1.8 um from the
+bus.

@@ -208,7 +208,15 @@ each one once. The planted compression fault reruns only the linearity bench.
 
 ![eupra_core layout](doc/eupra_core_layout.png)
 
-The drawn core, rendered by doc/layout_plot.py from the GDS that layout/core.py writes.
+The drawn core, rendered by doc/layout_plot.py from the GDS that layout/core.py writes. It is
+249.4 by 301.6 um. The switches, coupling capacitors and the RF, mixer and LO pins lie along the
+bottom edge, the OTA's input pair on the axis in ABBA, BAAB and ABBA rows with the loads and the
+CMFB pair in cross-quads beside it, the input shunts over the centre, the other capacitors in the
+flanks, and every other pin on the top edge. vdd and vss reach both side edges on met5 straps.
+At every build the script prints the centroid offset and the distance between the halves of
+every matched set, and the LO lines' capacitance to bbp, bbn, mix_p and mix_n from the last
+extraction (datasheet, Layout of the core). The supply mesh's resistance is not simulated,
+because the extraction carries capacitance only.
 
 The channel and the core are simulated from the core's extraction with its parallel fingers
 merged. `make layout` draws the GDS, `signoff extract` writes Magic's netlist into
