@@ -243,7 +243,7 @@ benches reach the core only through its ports.
 | lostop | deck | both LO inputs low, both high, then the mixer held | cm_v, cm_high_v, shift_mv, shift_high_mv, gate_low_v, gate_high_v, cm_held_v |
 | headroom | deck | operating point with the mixer held: bias mirrors' vds less vdsat, and the source-drain voltages of the CMFB pair, the OTA tail and its cascode at nets of the core that keep their names on the schematic and the extraction | bias_margin_v, cmfb_pair_vsd_v, tail_vsd_v, tail_cascode_vsd_v |
 | dacstep | deck | the 32 trim codes in turn at the held operating point (lo_p high) | step_error_mv, step_min_mv, step_max_mv, worst_step_code |
-| vibias | deck | operating point with the mixer held: the V-I pair's current a side through the load primary's winding loss, against the replica's drain current | ratio_error_pct, pair_ma, replica_ua, pair_vds_v, replica_vds_v, gate_v, cascode_gate_v, feed_margin_v |
+| vibias | deck | operating point of the channel's front end and bias block (balun, V-I stage, load, bias) joined as in the channel: the V-I pair's current a side through the load primary's winding loss, against the replica's (the V-I stage's supply pin current less its ib_vi pin current), with the feed's vdsat read from a copy of the feed pmos at its own terminal voltages | ratio_error_pct, pair_ma, replica_ua, bias_ua, pair_vds_v, replica_vds_v, gate_v, cascode_gate_v, feed_margin_v, copy_error_pct |
 | if5 | deck | 300 ns transient with the RF tone at f_LO + 5 MHz | cg_if5_db |
 | resnoise | deck | .noise of a res_high_po against an ideal resistor | noise_ratio |
 | model | command | block runs at the corner (the input network and mixer port admittance at 2.45 GHz, the V-I transconductance and complex output admittance at 2.45 GHz, the core's RF input into the shorted mixer port, the load's open-circuit impedances and its tuned primary, the held TIA's transresistance, feedback and OTA gain, one switch, the DAC at three codes and temperatures, .noise of the front end and of the held channel), the Python model of model/ built on them, and the channel's own zero-IF gain in a 200-cycle transient of two copies (RF at 0 and 90 degrees) | cg_db, cg_channel_db, cg_error_db, the gain's terms in dB, tcr_ohm, tcr_ac_ohm, tcr_error_pct, nf_db, zbb_ohm and the block figures |
