@@ -30,7 +30,7 @@ vsense_bias ib_vi_pin ib_vi 0
 ecopy_bias copy_bias 0 ib_vi_pin 0 1
 ecopy_casc copy_casc 0 xvi.casc 0 1
 ecopy_gct copy_gct 0 gct 0 1
-xcopy_casc copy_casc copy_bias vdd vdd sky130_fd_pr__pfet_01v8 w=216 l=1 nf=27 ad=32.48 as=32.48 pd=232.12 ps=232.12
+xcopy_casc copy_casc copy_bias vdd vdd sky130_fd_pr__pfet_01v8 w=232 l=1 nf=29 ad=34.8 as=34.8 pd=248.7 ps=248.7
 xcopy_gct copy_gct copy_bias vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=1 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9
 
 .control
