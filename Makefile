@@ -1,5 +1,7 @@
 CONFIG := signoff/eupra.toml
 CORE_CONFIG := signoff/eupra_core.toml
+VI_CONFIG := signoff/eupra_vi.toml
+DRAWN := eupra_core eupra_vi
 CORNER ?= tt
 BENCHES := gain gain_one s11 noise offset offset_lo loop startup ron lostop if5 resnoise headroom model linearity dacstep vibias
 VENV := build/venv
@@ -9,7 +11,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # benches' post scripts and commands run python3 from the project's environment
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all test signoff layout merge ci results plots crossings compression $(BENCHES)
+.PHONY: all test signoff layout merge $(DRAWN:%=merge-%) ci results plots crossings compression $(BENCHES)
 
 all: test signoff
 
@@ -20,25 +22,25 @@ $(PYTHON): requirements.txt
 
 layout:
 	$(PYTHON_EXE) layout/core.py
+	$(PYTHON_EXE) layout/vi.py
 	$(MAKE) --no-print-directory merge
 
-EXTRACTED := build/extracted/eupra_core.spice
-MERGED := build/merged/eupra_core.spice
+merge: $(DRAWN:%=merge-%)
 
-# the core's extraction with its parallel fingers merged, which both configurations simulate
+# each drawn cell's extraction with its parallel fingers merged, which every configuration simulates
 # A layout that does not match its schematic leaves no netlist and still ends the build with
 # success, so that a planted layout fault is judged by signoff's lvs on its own GDS. The
 # benches then fail on the missing netlist. Every other failure stops the build.
-merge:
-	rm -f $(EXTRACTED) $(MERGED)
+$(DRAWN:%=merge-%): merge-%:
+	rm -f build/extracted/$*.spice build/merged/$*.spice
 	mkdir -p build/merged
-	status=0; signoff extract $(CORE_CONFIG) eupra_core -D merged= --out build/extraction \
-	  > build/merged/extract.log 2>&1 || status=$$?; cat build/merged/extract.log; \
+	status=0; signoff extract signoff/$*.toml $* -D merged= --out build/extraction/$* \
+	  > build/merged/$*.extract.log 2>&1 || status=$$?; cat build/merged/$*.extract.log; \
 	if [ $$status -ne 0 ]; then \
-	  grep -q "does not match the schematic" build/merged/extract.log || exit $$status; \
-	  echo "no merged netlist: eupra_core does not match its schematic"; exit 0; \
+	  grep -q "does not match the schematic" build/merged/$*.extract.log || exit $$status; \
+	  echo "no merged netlist: $* does not match its schematic"; exit 0; \
 	fi; \
-	python3 layout/merge_fingers.py $(EXTRACTED) $(MERGED)
+	python3 layout/merge_fingers.py build/extracted/$*.spice build/merged/$*.spice
 
 $(BENCHES): $(PYTHON) layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -48,6 +50,7 @@ test: $(PYTHON)
 
 signoff: $(PYTHON) layout
 	signoff run $(CORE_CONFIG)
+	signoff run $(VI_CONFIG)
 	signoff run $(CONFIG)
 
 results: $(PYTHON)

@@ -37,13 +37,4 @@ xm9 gct ib_vi vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=1 nf=9 ad=11.6 as=11.6 pd=8
 xc3 gct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc4 casc vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* wire estimates
-cw1 gp vss 15f
-cw2 gn vss 15f
-cw3 dp vss 20f
-cw4 dn vss 20f
-cw5 cp vss 10f
-cw6 cn vss 10f
-cw7 casc vss 15f
-cw8 replica_drain vss 5f
 .ends eupra_vi
