@@ -12,4 +12,12 @@ xcore sp sn lop lon bbp bbn mix_p mix_n if_p if_n if_p if_n cmc cmc
 + vcm ib_ota ib_dac trim4 trim3 trim2 trim1 trim0 vdd vss eupra_core
 
 xbias ibias vcm ib_vi ib_ota ib_dac vdd vss eupra_bias
+
+* wires between the cells, from the macro floorplan
+cwire_gp gp vss 4.3f
+cwire_gn gn vss 4.3f
+cwire_dp dp vss 7.5f
+cwire_dn dn vss 7.5f
+cwire_sp sp vss 2.1f
+cwire_sn sn vss 2.1f
 .ends eupra

@@ -21,8 +21,9 @@ ibias --------------------------------------------- [bias] --> vi, ota, cmfb, da
 ```
 
 The mixer quad, OTA, CMFB, TIA feedback network and DAC are drawn together as one cell,
-eupra_core, by layout/core.py. The transformers, the V-I stage, lobuf and the bias block stay
-schematic, and the transformers are lumped models with a Q of 10.
+eupra_core, by layout/core.py, and the V-I stage is drawn as eupra_vi by layout/vi.py. The
+transformers, lobuf and the bias block stay schematic, and the transformers are lumped models
+with a Q of 10.
 
 ## Pins
 
@@ -54,7 +55,8 @@ signoff/eupra.toml`, which simulates the channel with the drawn core extracted (
 only) and the rest as schematic at the five corners of the locked limits, and `signoff run
 signoff/eupra_core.toml` on the core alone. The source column says which netlist made each
 figure. 'extracted core' marks a channel run with the core's extracted netlist and the other
-blocks (balun, V-I stage, load, lobuf, bias) as schematic, as the run's netlists folder shows.
+blocks (balun, V-I stage, load, lobuf, bias) as schematic, as the run's netlists folder shows,
+and 'extracted core and vi' a run that also takes the V-I stage from its extraction.
 signoff prints such a figure as 'on the schematic', which is right for a bench that holds
 schematic cells, and its note names them. The rows p1db, iip3_stretch, model_agreement and
 model_tcr come from the Python model, built on block runs of the same netlists at the same
@@ -210,17 +212,42 @@ each one once. The planted compression fault reruns only the linearity bench.
 
 The drawn core, rendered by doc/layout_plot.py from the GDS that layout/core.py writes.
 
-The channel and the core are simulated from the core's extraction with its parallel fingers
-merged. `make layout` draws the GDS, `signoff extract` writes Magic's netlist into
-build/extracted, and layout/merge_fingers.py writes build/merged/eupra_core.spice, which both
-configurations name as the core's extracted netlist (`make merge` runs the last two steps
-alone). Every set of parallel fingers becomes one instance with w, ad, as, pd and ps summed and
-nf set to the finger count, and every MOS with all four terminals on one net is dropped. The
-extraction carries capacitance only, so the fingers of a device share all their nets and no
-connection changes. At commit c6438ac the merge took the 404 MOS instances of Magic's netlist
+![eupra_vi layout](doc/eupra_vi_layout.png)
+
+The drawn V-I stage, rendered the same way from the GDS that layout/vi.py writes. Its floorplan,
+finger forms and resistance estimates are in doc/vi_layout.rst. The gate and source-return
+resistances that the script prints are estimates only and are simulated nowhere, because the
+kit's MOS models have no gate resistance and the extraction carries capacitance only.
+
+Every configuration simulates the drawn cells from their extractions with parallel fingers
+merged. `make layout` draws both GDS files, `signoff extract` writes Magic's netlist of each
+drawn cell into build/extracted, and layout/merge_fingers.py writes build/merged/eupra_core.spice
+and build/merged/eupra_vi.spice, which the configurations name as the cells' extracted netlists
+(`make merge` runs the last two steps alone). Every set of parallel fingers becomes one
+instance with w, ad, as, pd and ps summed and nf set to the finger count, and every MOS with all
+four terminals on one net is dropped. The extraction carries capacitance only, so the fingers of
+a device share all their nets and no connection changes. At commit c6438ac the merge took the 404 MOS instances of Magic's netlist
 (32 of them shorted dummies) to 66 and left its 587 capacitors, 7081.8 fF in all, unchanged. A
 layout that fails the match leaves no netlist, so every bench fails while lvs judges the GDS.
 doc/merged_extraction.rst compares the gain bench on both netlists.
+
+## Macro floorplan
+
+The channel's netlist carries estimated capacitors (cwire_...) only for the wires between cells,
+because the drawn cells' own wires are in their extractions. They are set from a macro floorplan
+with the RF edge along the bottom of the macro. eupra_vi lies a quarter turn from its drawing,
+with its axis along that edge, its gate edge facing the balun pins (gp, gct, gn) at its left and
+its drain edge facing the load primary's pins (dp, dn) at its right. The core stands to the
+right of the load pins with its RF inputs (sp, sn) on its bottom edge, facing the load
+secondary's pins. Every wire is met3, 2 um wide, over substrate, and the two wires of a pair are
+routed to the same length, that of the longer one. With Magic's sky130 values of 12.37 aF/um2
+and 40.99 aF/um of perimeter, a 2 um met3 wire adds 0.107 fF/um.
+
+| Wires | From | To | Length | Capacitance each |
+|---|---|---|---|---|
+| gp, gn | balun pins | vi gate lines | 40 um | 4.3 fF |
+| dp, dn | vi drain lines | load primary pins | 70 um | 7.5 fF |
+| sp, sn | load secondary pins | core RF inputs | 20 um | 2.1 fF |
 
 ## Benches
 
@@ -249,6 +276,7 @@ benches reach the core only through its ports.
 | model | command | block runs at the corner (the input network and mixer port admittance at 2.45 GHz, the V-I transconductance and complex output admittance at 2.45 GHz, the core's RF input into the shorted mixer port, the load's open-circuit impedances and its tuned primary, the held TIA's transresistance, feedback and OTA gain, one switch, the DAC at three codes and temperatures, .noise of the front end and of the held channel), the Python model of model/ built on them, and the channel's own zero-IF gain in a 200-cycle transient of two copies (RF at 0 and 90 degrees) | cg_db, cg_channel_db, cg_error_db, the gain's terms in dB, tcr_ohm, tcr_ac_ohm, tcr_error_pct, nf_db, zbb_ohm and the block figures |
 | linearity | command | the block runs that compression and IIP3 need (input network, V-I stage, load, the held TIA's describing gain from a 2.45 MHz tone at sixteen amplitudes) and the model, with no transient of the switching channel | p1db_dbm, iip3_dbm, the blocks' own 1 dB points |
 | core | deck (signoff/eupra_core.toml) | the core alone with both straps closed, held mixer | zt_ohm, cm_v |
+| vi_block | deck (signoff/eupra_vi.toml) | the V-I stage alone: gates driven differentially about gct, drains held at vdd, ib_vi fed the 21 uA that the bias block gives, and an .ac at 2.45 GHz | gm_ms, cin_ff, gin_ms, gm_phase_deg, pair_ma, gate_v |
 | compression | deck (benches/records.toml, `make compression`, outside CI) | one channel, RF tone at f_LO + 2.45 MHz at one available power, 400 LO cycles to settle, then one IF period projected on the tone | cg_db, out_mv, cm_v |
 
 The model reads like its equations (model/transformer.py, model/channel.py). The load's
@@ -279,7 +307,7 @@ line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means th
 that failed is listed in signoff/pending.
 
 ```
-make signoff   # the layout from source, then the core and the channel signed off
+make signoff   # the layout from source, then the core, the V-I stage and the channel signed off
 make test      # the tests, in a Python environment built from requirements.txt
 ```
 
@@ -295,10 +323,10 @@ signoff/pending printed.
 | Path | Contents |
 |---|---|
 | cells/ | one leaf block a file (eupra_balun, eupra_vi, eupra_load, eupra_lobuf, eupra_bias, and the core's children eupra_mixer, eupra_ota, eupra_cmfb, eupra_tiafb, eupra_dac), the core eupra_core.spice and the channel eupra.spice |
-| layout/ | core.py, the klayout.db script that draws the core into build/gds, and merge_fingers.py, which merges the parallel fingers of the core's extraction into build/merged |
+| layout/ | core.py and vi.py, the klayout.db scripts that draw the core and the V-I stage into build/gds, and merge_fingers.py, which merges the parallel fingers of their extractions into build/merged |
 | benches/ | the port drive, one ngspice deck a bench, with its post script or command |
-| signoff/ | the locked limits, eupra.toml (the channel), eupra_core.toml (the drawn core) and pending |
+| signoff/ | the locked limits, eupra.toml (the channel), eupra_core.toml (the drawn core), eupra_vi.toml (the drawn V-I stage) and pending |
 | trim/ | the test-program trim search |
 | model/ | the Python model of the channel: the transformer relations and the gain, IF response, compression, IIP3 and offset chain |
 | tests/ | pytest tests, with their inputs in tests/cases and the planted faults (three circuit, one layout) in tests/faults |
-| doc/ | the datasheet, design review, design failures, corner crossings, the compression record, the merged extraction's comparison, the plots and their generators |
+| doc/ | the datasheet, design review, design failures, corner crossings, the compression record, the merged extraction's comparison, the drawn V-I stage, the plots and their generators |
