@@ -349,6 +349,15 @@ Review of the signed-off channel
      - The V-I stage's complex output admittance and the coupling network enter the Norton
        equivalent, and the model's TCR is held against the .ac of the tuned load.
      - row model_tcr at all five corners; the half-TCR case of tests/test_model.py.
+   * - F3
+     - A drawn V-I stage's gate resistance is simulated nowhere, and twelve fingers of 20 um a
+       side would give about 180 ohm against about 200 ohm of gate reactance at 2.45 GHz.
+     - serious
+     - Fingers of 5 um contacted at both ends, about 3.3 ohm a side with their strips, which
+       layout/vi.py prints with the source return (drawn V-I stage, resistance estimates). The
+       V-I stage has a configuration of its own with rows on the block alone.
+     - rows vi_gm and vi_input_capacitance at tt, ss_cold and ff_cold on the extracted V-I
+       stage; the resistances themselves stay unsimulated.
    * - F4
      - A reference from vdd and sheet resistance cannot hold the window at every crossing.
      - moderate

@@ -570,3 +570,58 @@ build, took gmin stepping and read 0.4105 V and 2671.3 ohm with ib_ota at 0.341 
 merged netlist reads 0.4109 V and 2670.9 ohm under signoff sim. The row core_transresistance passes on either
 point, so the core's ss_cold figure of 2663 ohm in the last results came from the false one.
 No fix is made yet: the core deck checks neither ib_ota nor the output common mode.
+
+V-I transconductance below 25 mS at tt
+--------------------------------------
+
+The vi_block bench read 21.70 mS a side at tt on the extracted V-I stage (21.91 mS on its
+schematic), with the pair at 1.502 mA a side, against the 25 mS of the architecture's budget.
+ss_cold and ff_cold read 25.4 mS. Cause: the regular-vt pair gives 23.7 mS at 1.5 mA and 0.40 V
+of vds, and its output conductance of 1.59 mS beside the cascode's source admittance of 26.5 mS
+takes 5.6 % of its current. A cascode of 240 um with a replica cascode of 30 um read 21.97 mS,
+and a higher pair vds (xr2 shortened to 16 and 12 um) 21.86 and 21.83 mS (schematic, tt). A feed
+of 33 and 11 units (xr2 18 um) gave 1.83 mA a side and 25.62 mS, but would cost about 1.2 mW at
+tt, where the power row had 0.96 mW left. lvt devices throughout read 24.95 mS, with the pair's
+current 4.1 % over its ratio at tt and 1.98 V and 5.5 % over at ff_cold (vibias bench). Fix: an
+lvt pair and replica under regular cascodes, and the cascode-gate branch of the feed at 29 units
+instead of 27. The extracted stage reads 25.18 mS at tt, 29.26 mS at ss_cold and 30.01 mS at
+ff_cold with 1.598 mA a side at tt, the ratio +0.45 and +1.77 % at 1.62 and 1.98 V, and the
+feed 0.285 V above vdsat at ss_cold. The channel's gain at tt rose from 28.91 to 29.82 dB and its
+power from 19.04 to 19.40 mW (gain bench, extracted core and V-I stage).
+
+V-I output conductance negative at the hot corners
+--------------------------------------------------
+
+With the first drawing of the V-I stage the model and linearity benches stopped at ss_hot and
+ss_hot_rc, because the model_vi deck read the stage's output admittance at 2.45 GHz with a real
+part of -16.2 and -13.6 uS, where the schematic gives +34 to +45 uS at every corner. Cause: the
+cascodes' source and drain columns ran full height on met1 side by side, which put 32.5 fF
+between cp and dp. A capacitance from a cascode's drain to its source, with the pair's drain
+capacitance at that source, gives the drain a conductance of about -omega^2 C_ds C_cp / g_m.
+The same deck with the 32.5 fF taken out of the extraction read +40.9 uS at ss_hot. Fix: each
+cascode column keeps its met1 over its own strap only, so 15.0 fF remain and the deck reads
++14.3 to +27.1 uS over the five corners. li1 then carries the far half of each column's current,
+about 0.9 ohm in the cascode's source and in its drain.
+
+First drawing of the V-I stage and its design rules
+---------------------------------------------------
+
+The first GDS of eupra_vi failed KLayout's via2.1a and via2.2 (10 and 35 markers) and Magic's
+capm.11 (2 markers). Cause: cut arrays centred in a box whose width is not a multiple of 10 nm
+started off the 5 nm grid, and snapping each edge on its own made cuts of 0.195 and 0.205 um. The
+vss line beside the decoupling MIMs lay 0.88 um from their capm, and Magic's capm.11 asks for
+1.34 um from any met3 that is not joined to the plate at that edge, not the 0.5 um of the kit
+notes. Fix: layout/vi.py starts every cut array on the grid, and the vss line runs 1.9 um from
+the capm, joined to each lower plate by a bridge.
+
+V-I bias bench on a transient operating point
+---------------------------------------------
+
+The first vibias deck that joins the front end and the bias block without the core read the
+replica's current from the V-I stage's pins as 177.8 uA at tt and 1.62 V, against 183.4 uA
+through the replica itself, and the ratio as +3.58 % instead of +0.03 %. Cause: the drive's IF
+loads (1 pF to ground on each output, 20 kohm between them) had no dc path without the core, so
+the operating point failed on a singular matrix at if_n and ngspice fell back to a transient
+operating point that had not settled. Fix: the deck ties the drive's IF pins to ground, and it
+then reads 183.49 uA and +0.032 %, as the channel deck does. The model bench's model_vi deck
+leaves the same pins open, and its logs at tt show the same fallback.
