@@ -921,15 +921,21 @@ def split_quad(c, a, b, parts):
 def floorplan(c):
     seg, res, cap = c.segment, c.resistor, c.mim
 
-    # switches, coupling capacitors and the rf and lo pins on the bottom edge
-    pins = [pin("vss", 1.0, True), pin("sp", 2.0, True), pin("vss", 1.0, True), pin("mix_p", 1.0, True),
-            pin("vss", 1.0, True), pin("lop", 2.0, False), pin("vss", 1.0, True)]
-    mirrored = [pin("vss", 1.0, True), pin("sn", 2.0, True), pin("vss", 1.0, True), pin("mix_n", 1.0, True),
-                pin("vss", 1.0, True), pin("lon", 2.0, False), pin("vss", 1.0, True)]
-    c.row("band", left=[[seg("xmixer/xm1", sd_down=True), seg("xmixer/xm3", sd_down=True)],
-                        [flipped(cap("xmixer/xc1"))], pins],
-          right=[[seg("xmixer/xm2", sd_down=True), seg("xmixer/xm4", sd_down=True)],
-                 [flipped(cap("xmixer/xc2"))], mirrored], ring_down=True)
+    # switches, the lo pins on both sides of them, coupling capacitors and the rf pins on the bottom edge
+    # Each lo line has a pin on either side, so that its wiring is its own mirror image and couples
+    # alike to mix_p and mix_n.
+    def lo_pins():
+        return [pin("vss", 1.0, True), pin("lop", 1.5, False), pin("vss", 1.0, True), pin("lon", 1.5, False),
+                pin("vss", 1.0, True)]
+
+    def rf_pins(mix, rf):
+        return [pin("vss", 1.0, True), pin(mix, 1.0, True), pin("vss", 1.0, True), pin(rf, 2.0, True),
+                pin("vss", 1.0, True)]
+
+    c.row("band", left=[[seg("xmixer/xm1", sd_down=True), seg("xmixer/xm3", sd_down=True)], lo_pins(),
+                        [flipped(cap("xmixer/xc1"))], rf_pins("mix_p", "sp")],
+          right=[[seg("xmixer/xm2", sd_down=True), seg("xmixer/xm4", sd_down=True)], lo_pins(),
+                 [flipped(cap("xmixer/xc2"))], rf_pins("mix_n", "sn")], ring_down=True)
 
     # dac array, injection switches beside the ota inputs, pin buffers
     for left, right in dac_rows(c):
