@@ -484,9 +484,9 @@ Review of the channel with margins over mismatch
 Review of the core's drawing and the plan's new parts
 -----------------------------------------------------
 
-The layout cases L1 to L5 were found on the first drawing of eupra_core, and F3 and F5 in the
-review of the plan's new parts. The figures below were printed by layout/core.py and read from
-Magic's extraction of the second drawing at commit 03ba28f.
+The layout cases L1 to L5 were found on the first drawing of eupra_core, and F5 in the review of
+the plan's new parts (F3 is in that review's table). The figures below were printed by
+layout/core.py and read from Magic's extraction of the second drawing at commit ebec5d4.
 
 .. list-table::
    :header-rows: 1
@@ -522,10 +522,11 @@ Magic's extraction of the second drawing at commit 03ba28f.
        for the other three pairs.
      - moderate
      - The switches' gates leave upward to a channel of their own and their sources and drains
-       downward to the baseband channel, so no lo track runs beside a baseband track, and lop
-       and lon run the same length either side of the axis.
-     - make layout prints the four lo-to-baseband capacitances: 1.706, 1.729, 1.746 and
-       1.718 fF, within 1.6 % for each lo line; gain bench offset_lo_mv.
+       downward to the baseband channel, so no lo track runs beside a baseband track. Each lo
+       line has a pin on either side of the switches and runs the same length either side of
+       the axis.
+     - make layout prints the four lo-to-baseband capacitances: 1.800, 1.776, 1.791 and
+       1.767 fF, within 1.4 % for each lo line; gain bench offset_lo_mv (0.094 mV at tt).
    * - L4
      - Dummies were separate diffusions 1.6 um from their segment, 324 fF on the tail node.
      - minor
@@ -536,17 +537,12 @@ Magic's extraction of the second drawing at commit 03ba28f.
    * - L5
      - 17 pins on a 0.8 um pitch at one edge, bbp 0.8 um from mix_p and sp, no guard ring.
      - moderate
-     - sp, sn, mix_p, mix_n, lop and lon on the bottom edge at the switches, 1 to 2 um wide,
-       each flanked by vss pins; the IF, strap, bias, vcm, trim and baseband pins on the top
+     - sp, sn, mix_p and mix_n on the bottom edge beside the switches and lop and lon on either
+       side of them, 1 to 2 um wide, each flanked by vss pins; the IF, strap, bias, vcm, trim and baseband pins on the top
        edge; the switches in their own grounded tap ring, their ground on the baseband channel's
        vss track.
      - signoff drc and lvs of eupra_core; tests/faults/layout_missing_via.patch is caught by
        lvs.
-   * - F3
-     - A drawn V-I stage's gate resistance is simulated nowhere.
-     - serious
-     - Not drawn yet: the V-I stage is still simulated from its schematic.
-     - listed in signoff/pending as vi_drawn.
    * - F5
      - lobuf drawn apart leaves the LO path half modelled.
      - serious

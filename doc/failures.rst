@@ -595,9 +595,10 @@ bench at tt read an output offset of 14.2 mV with the LO running and no mismatch
 -0.008 mV with lobuf outside the core. lop ran over the left coupling capacitor to its driver,
 so it coupled 2.43 fF to mix_p and 1.52 fF to mix_n, and the port carried a differential LO that
 the switches mixed down. Fix: lop and lon run the same span either side of the axis. The
-difference fell to 0.05 fF and the offset to 1.45 mV; with lobuf outside the core and the lo
-pins at the switches, lop couples 2.752 and 2.713 fF to mix_p and mix_n and the offset reads
-0.45 mV.
+difference fell to 0.05 fF and the offset to 1.45 mV. With lobuf outside the core and each lo
+line given a pin on either side of the switches, lop couples 1.745 and 1.715 fF to mix_p and mix_n
+and lon 1.907 and 1.882 fF, so the two lines' leakage nearly cancels, and the offset reads
+0.094 mV.
 
 Stubs of two rows in one channel
 --------------------------------

@@ -212,7 +212,7 @@ each one once. The planted compression fault reruns only the linearity bench.
 
 The drawn core, rendered by doc/layout_plot.py from the GDS that layout/core.py writes. It is
 249.4 by 301.6 um. The switches, coupling capacitors and the RF, mixer and LO pins lie along the
-bottom edge, the OTA's input pair on the axis in ABBA, BAAB and ABBA rows with the loads and the
+bottom edge (a pin for each LO line on either side of the switches), the OTA's input pair on the axis in ABBA, BAAB and ABBA rows with the loads and the
 CMFB pair in cross-quads beside it, the input shunts over the centre, the other capacitors in the
 flanks, and every other pin on the top edge. vdd and vss reach both side edges on met5 straps.
 At every build the script prints the centroid offset and the distance between the halves of
