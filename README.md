@@ -74,73 +74,73 @@ Last run: `signoff run signoff/eupra.toml`, signoff 1.6c, verdict SIGNOFF PASS.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ss_hot_rc | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| function_tt | at least 22 | dB | 28.91 |  |  |  |  | extracted core | met |
-| conversion_gain | at least 22 | dB | 28.91 | 31.5 | 26.14 | 29.38 | 28.35 | extracted core | met |
-| conversion_gain_5mhz | at least 21 | dB | 28.59 | 30.98 | 25.97 | 28.82 | 28.17 | extracted core | met |
-| if_bandwidth | at least 8 | MHz | 17.61 | 13.76 | 24.09 | 13.22 | 23.75 | extracted core | met |
-| s11 | at most -8 | dB | -28.29 | -21.69 | -20.43 | -23.31 | -20.69 | extracted core | met |
-| noise_figure | at most 13 | dB | 9.233 | 7.998 | 11.48 | 10.93 | 8.219 | extracted core | met |
-| noise_figure_stretch | at most 10 | dB | 9.233 |  |  |  |  | extracted core | stretch, measured |
-| offset_trimmed | at most 8 | mV | 0.0268 to 0.5978 (80 runs) |  |  |  |  | extracted core | met |
-| offset_untrimmed | reported | mV | 0.0268 to 0.5978 (80 runs) |  |  |  |  | extracted core | stretch, measured |
-| ota_pm_dm | at least 55 | deg | 75.59 | 69.57 | 65.66 | 76.32 | 73.72 | extracted core | met |
-| ota_pm_cm | at least 55 | deg | 84.28 | 94.4 | 68.01 | 85.78 | 81.45 | extracted core | met |
-| startup | at most 10 | us | 1.006 | 1.415 | 0.9153 | 1.171 | 0.9204 | extracted core | met |
-| supply_power | at most 20 | mW | 19.04 |  |  |  |  | extracted core | met |
-| p1db | at least -30 | dBm | -18.36 | -20.68 | -16.17 | -17.87 | -19.05 | model on blocks of the extracted core | met |
-| iip3_stretch | at least -20 | dBm | 1.012 | -2.842 | -1.814 | -1.029 | -0.044 | model on blocks of the extracted core | stretch, measured |
-| model_agreement | at most 1 | dB | 0.068 | 0.088 | 0.07 | 0.022 | 0.041 | model on blocks of the extracted core | met |
-| switch_ron | at most 25 | ohm | 11.61 | 17.89 | 22.76 | 23.64 | 5.447 | extracted core | met |
-| zbb | at least 500 | ohm | 959.7 | 732.4 | 873.3 | 731 | 1092 | extracted core | met |
-| startup_cm_final | at least 0.4, at most 0.5 | V | 0.4478 | 0.4529 | 0.4522 | 0.4553 | 0.4421 | extracted core | met |
-| startup_cm_ref | at least 0.4, at most 0.5 | V | 0.4478 | 0.4529 | 0.4522 | 0.4553 | 0.4421 | extracted core | met |
-| lo_stopped_cm | at least 0.4, at most 0.5 | V | 0.4377 to 0.4566 (5 runs) |  |  |  |  | extracted core | met |
-| lo_stopped_offset | at most 2 | mV | 1.342e-08 to 1.736e-08 (5 runs) |  |  |  |  | extracted core | met |
-| lo_stopped_high_cm | at least 0.4, at most 0.5 | V | 0.4377 to 0.4566 (5 runs) |  |  |  |  | extracted core | met |
-| lo_stopped_high_offset | at most 2 | mV | 1.347e-08 to 1.743e-08 (5 runs) |  |  |  |  | extracted core | met |
-| output_cm_supply | at least 0.4, at most 0.5 | V | 0.4425 to 0.4517 (2 runs) |  |  |  |  | extracted core | met |
-| lo_stopped_gate_low | at most 0.1 | V | 2.403e-07 | 1.526e-10 | 6.609e-06 | 6.609e-06 | 3.821e-08 | extracted core | met |
-| lo_stopped_gate_high | at most 0.1 | V | 2.403e-07 | 1.526e-10 | 6.609e-06 | 6.609e-06 | 3.821e-08 | extracted core | met |
-| offset_lo_running | at most 8 | mV | 0.098 to 1.898 (10 runs) | 0.0718 to 2.604 (10 runs) |  | 0.0519 to 2.679 (10 runs) |  | extracted core | met |
-| offset_lo_running_untrimmed | reported | mV | 0.098 to 1.898 (10 runs) | 0.0718 to 2.604 (10 runs) |  | 0.0519 to 2.679 (10 runs) |  | extracted core | stretch, measured |
-| crossing_pm_dm | at least 55 | deg |  |  |  |  | 69.55 | extracted core | met |
-| crossing_pm_cm | at least 55 | deg |  |  |  |  | 71.14 | extracted core | met |
-| crossing_startup | at most 10 | us |  |  |  |  | 0.9042 | extracted core | met |
-| crossing_startup_cm | at least 0.4, at most 0.5 | V |  |  |  |  | 0.4329 | extracted core | met |
-| headroom_cmfb_pair | at least 0.25 | V | 0.5947 | 0.683 | 0.5304 | 0.5329 | 0.6192 | extracted core | met |
-| headroom_bias | at least 0.04 | V | 0.1149 | 0.06642 | 0.06697 | 0.1029 | 0.1223 | extracted core | met |
-| headroom_tail | at least 0.2 | V | 0.3314 | 0.2397 | 0.3243 | 0.3232 | 0.3454 | extracted core | met |
-| headroom_tail_cascode | at least 0.12 | V | 0.4536 | 0.1613 | 0.3574 | 0.3484 | 0.5973 | extracted core | met |
-| gain_5mhz_tt | at least 21 | dB | 28.59 |  |  |  |  | extracted core | met |
-| gain_5mhz_lo_running | at least 21 | dB | 28.42 |  |  |  |  | extracted core | met |
+| function_tt | at least 22 | dB | 29.84 |  |  |  |  | extracted core and vi | met |
+| conversion_gain | at least 22 | dB | 29.84 | 32.32 | 26.57 | 29.43 | 29.61 | extracted core and vi | met |
+| conversion_gain_5mhz | at least 21 | dB | 29.53 | 31.82 | 26.41 | 28.89 | 29.44 | extracted core and vi | met |
+| if_bandwidth | at least 8 | MHz | 17.86 | 13.98 | 24.82 | 13.45 | 24.01 | extracted core and vi | met |
+| s11 | at most -8 | dB | -20.1 | -17.11 | -23.15 | -17.59 | -21.87 | extracted core and vi | met |
+| noise_figure | at most 13 | dB | 9 | 7.787 | 11.36 | 10.93 | 8.02 | extracted core and vi | met |
+| noise_figure_stretch | at most 10 | dB | 9 |  |  |  |  | extracted core and vi | stretch, measured |
+| offset_trimmed | at most 8 | mV | 0.0002 to 0.7058 (80 runs) |  |  |  |  | extracted core and vi | met |
+| offset_untrimmed | reported | mV | 0.026 to 1.866 (80 runs) |  |  |  |  | extracted core and vi | stretch, measured |
+| ota_pm_dm | at least 55 | deg | 73.85 | 68.13 | 63.94 | 74.58 | 72.01 | extracted core and vi | met |
+| ota_pm_cm | at least 55 | deg | 82.25 | 92.65 | 65.9 | 83.84 | 79.35 | extracted core and vi | met |
+| startup | at most 10 | us | 1.004 | 1.421 | 0.913 | 1.162 | 0.9204 | extracted core and vi | met |
+| supply_power | at most 20 | mW | 19.4 |  |  |  |  | extracted core and vi | met |
+| p1db | at least -30 | dBm | -19.41 | -21.63 | -16.72 | -18.03 | -20.38 | model on blocks of the extracted core and vi | met |
+| iip3_stretch | at least -20 | dBm | 2.866 | -0.97 | 1.821 | 0.56 | -2.299 | model on blocks of the extracted core and vi | stretch, measured |
+| model_agreement | at most 1 | dB | 0.11 | 0.055 | 0.063 | 0.049 | 0.091 | model on blocks of the extracted core and vi | met |
+| switch_ron | at most 25 | ohm | 11.55 | 17.66 | 22.64 | 23.48 | 5.424 | extracted core and vi | met |
+| zbb | at least 500 | ohm | 989.2 | 743.4 | 894 | 740.7 | 1162 | extracted core and vi | met |
+| startup_cm_final | at least 0.4, at most 0.5 | V | 0.4446 | 0.4502 | 0.4506 | 0.4533 | 0.438 | extracted core and vi | met |
+| startup_cm_ref | at least 0.4, at most 0.5 | V | 0.4446 | 0.4502 | 0.4506 | 0.4533 | 0.438 | extracted core and vi | met |
+| lo_stopped_cm | at least 0.4, at most 0.5 | V | 0.4396 to 0.4525 (5 runs) |  |  |  |  | extracted core and vi | met |
+| lo_stopped_offset | at most 2 | mV | 3.552e-09 to 2.073e-08 (5 runs) |  |  |  |  | extracted core and vi | met |
+| lo_stopped_high_cm | at least 0.4, at most 0.5 | V | 0.4396 to 0.4525 (5 runs) |  |  |  |  | extracted core and vi | met |
+| lo_stopped_high_offset | at most 2 | mV | 3.878e-09 to 2.064e-08 (5 runs) |  |  |  |  | extracted core and vi | met |
+| output_cm_supply | at least 0.4, at most 0.5 | V | 0.4394 to 0.4485 (2 runs) |  |  |  |  | extracted core and vi | met |
+| lo_stopped_gate_low | at most 0.1 | V | 2.403e-07 | 1.526e-10 | 6.609e-06 | 6.609e-06 | 3.821e-08 | extracted core and vi | met |
+| lo_stopped_gate_high | at most 0.1 | V | 2.403e-07 | 1.526e-10 | 6.609e-06 | 6.609e-06 | 3.821e-08 | extracted core and vi | met |
+| offset_lo_running | at most 8 | mV | 0.2358 to 2.35 (10 runs) | 0.2217 to 2.309 (10 runs) |  | 0.3732 to 2.592 (10 runs) |  | extracted core and vi | met |
+| offset_lo_running_untrimmed | reported | mV | 0.2402 to 3.448 (10 runs) | 0.2217 to 3.82 (10 runs) |  | 0.3952 to 4.129 (10 runs) |  | extracted core and vi | stretch, measured |
+| crossing_pm_dm | at least 55 | deg |  |  |  |  | 68.24 | extracted core and vi | met |
+| crossing_pm_cm | at least 55 | deg |  |  |  |  | 69.17 | extracted core and vi | met |
+| crossing_startup | at most 10 | us |  |  |  |  | 0.9057 | extracted core and vi | met |
+| crossing_startup_cm | at least 0.4, at most 0.5 | V |  |  |  |  | 0.4293 | extracted core and vi | met |
+| headroom_cmfb_pair | at least 0.25 | V | 0.594 | 0.6806 | 0.5289 | 0.5311 | 0.6193 | extracted core and vi | met |
+| headroom_bias | at least 0.04 | V | 0.1149 | 0.06642 | 0.06697 | 0.1029 | 0.1223 | extracted core and vi | met |
+| headroom_tail | at least 0.2 | V | 0.3328 | 0.2412 | 0.3254 | 0.3244 | 0.3468 | extracted core and vi | met |
+| headroom_tail_cascode | at least 0.12 | V | 0.4566 | 0.1638 | 0.3591 | 0.3505 | 0.601 | extracted core and vi | met |
+| gain_5mhz_tt | at least 21 | dB | 29.53 |  |  |  |  | extracted core and vi | met |
+| gain_5mhz_lo_running | at least 21 | dB | 29.36 |  |  |  |  | extracted core and vi | met |
 | res_noise | at least 0.95, at most 1.05 |  | 1 |  |  |  |  | kit model | met |
-| output_cm_mismatch | at least 0.4, at most 0.5 | V | 0.4377 to 0.4566 (10 runs) | 0.4411 to 0.4632 (10 runs) | 0.444 to 0.4594 (10 runs) | 0.4455 to 0.4637 (10 runs) | 0.432 to 0.4512 (10 runs) | extracted core | met |
-| pm_dm_mismatch | at least 55 | deg | 75.31 to 75.62 (10 runs) | 67.15 to 71.15 (10 runs) | 64.97 to 66.39 (10 runs) | 76.12 to 76.35 (10 runs) | 73.47 to 73.76 (10 runs) | extracted core | met |
-| pm_cm_mismatch | at least 55 | deg | 82.94 to 85.01 (10 runs) | 92.95 to 95.4 (10 runs) | 66.81 to 68.84 (10 runs) | 84.52 to 86.45 (10 runs) | 80.04 to 82.3 (10 runs) | extracted core | met |
-| dm_feedback_sign | at least 1 |  | 1 to 1 (10 runs) | 1 to 1 (10 runs) | 1 to 1 (10 runs) | 1 to 1 (10 runs) | 1 to 1 (10 runs) | extracted core | met |
-| cm_feedback_sign | at least 1 |  | 1 to 1 (10 runs) | 1 to 1 (10 runs) | 1 to 1 (10 runs) | 1 to 1 (10 runs) | 1 to 1 (10 runs) | extracted core | met |
-| headroom_cmfb_pair_mismatch | at least 0.25 | V |  | 0.674 to 0.686 (10 runs) |  |  |  | extracted core | met |
-| headroom_bias_mismatch | at least 0.04 | V |  | 0.06297 to 0.07041 (10 runs) |  |  |  | extracted core | met |
-| headroom_tail_mismatch | at least 0.2 | V |  | 0.2381 to 0.2436 (10 runs) |  |  |  | extracted core | met |
-| headroom_tail_cascode_mismatch | at least 0.12 | V |  | 0.1521 to 0.1728 (10 runs) |  |  |  | extracted core | met |
-| dac_step | at most 0.75 | mV | 0.1176 to 0.2786 (3 runs) |  |  |  |  | extracted core | met |
-| conversion_gain_mismatch | at least 22 | dB |  |  | 25.59 to 26.48 (10 runs) |  |  | extracted core | met |
-| model_tcr | at most 3 | % | 1.875e-05 | 1.875e-05 | 1.875e-05 | 1.875e-05 | 1.875e-05 | model on blocks of the extracted core | met |
-| noise_figure_folded | reported | dB | 9.273 | 8.022 | 11.54 | 10.96 | 8.268 | extracted core | stretch, measured |
-| vi_ratio | at least -5, at most 5 | % | 0.03247 to 1.242 (2 runs) |  |  |  |  | extracted core | met |
-| headroom_vi_feed | at least 0.04 | V |  | 0.2046 |  |  |  | extracted core | met |
+| output_cm_mismatch | at least 0.4, at most 0.5 | V | 0.4396 to 0.4525 (10 runs) | 0.4438 to 0.4594 (10 runs) | 0.4467 to 0.4573 (10 runs) | 0.4483 to 0.4612 (10 runs) | 0.433 to 0.4459 (10 runs) | extracted core and vi | met |
+| pm_dm_mismatch | at least 55 | deg | 73.58 to 73.99 (10 runs) | 66.06 to 70.33 (10 runs) | 63.13 to 64.55 (10 runs) | 74.33 to 74.69 (10 runs) | 71.73 to 72.16 (10 runs) | extracted core and vi | met |
+| pm_cm_mismatch | at least 55 | deg | 80.63 to 82.93 (10 runs) | 91.19 to 93.14 (10 runs) | 64.48 to 66.51 (10 runs) | 82.4 to 84.46 (10 runs) | 77.58 to 80.07 (10 runs) | extracted core and vi | met |
+| dm_feedback_sign | at least 1 |  | 1 to 1 (10 runs) | 1 to 1 (10 runs) | 1 to 1 (10 runs) | 1 to 1 (10 runs) | 1 to 1 (10 runs) | extracted core and vi | met |
+| cm_feedback_sign | at least 1 |  | 1 to 1 (10 runs) | 1 to 1 (10 runs) | 1 to 1 (10 runs) | 1 to 1 (10 runs) | 1 to 1 (10 runs) | extracted core and vi | met |
+| headroom_cmfb_pair_mismatch | at least 0.25 | V |  | 0.6759 to 0.6858 (10 runs) |  |  |  | extracted core and vi | met |
+| headroom_bias_mismatch | at least 0.04 | V |  | 0.06323 to 0.06935 (10 runs) |  |  |  | extracted core and vi | met |
+| headroom_tail_mismatch | at least 0.2 | V |  | 0.2362 to 0.2462 (10 runs) |  |  |  | extracted core and vi | met |
+| headroom_tail_cascode_mismatch | at least 0.12 | V |  | 0.1541 to 0.1671 (10 runs) |  |  |  | extracted core and vi | met |
+| dac_step | at most 0.75 | mV | 0.2497 to 0.3144 (3 runs) |  |  |  |  | extracted core and vi | met |
+| conversion_gain_mismatch | at least 22 | dB |  |  | 25.99 to 26.85 (10 runs) |  |  | extracted core and vi | met |
+| model_tcr | at most 3 | % | 1.875e-05 | 1.875e-05 | 1.875e-05 | 1.875e-05 | 1.875e-05 | model on blocks of the extracted core and vi | met |
+| noise_figure_folded | reported | dB | 9.037 | 7.81 | 11.41 | 10.97 | 8.062 | extracted core and vi | stretch, measured |
+| vi_ratio | at least -5, at most 5 | % | 0.4491 to 1.772 (2 runs) |  |  |  |  | extracted core and vi | met |
+| headroom_vi_feed | at least 0.04 | V |  | 0.2845 |  |  |  | extracted core and vi | met |
 
-Goal gain_5mhz_agreement_db = -0.1724 (pass).
+Goal gain_5mhz_agreement_db = -0.1728 (pass).
 
-The model beside the transistors. The model bench runs its own zero-IF transient of 200 LO cycles, the gain bench one of 400, both on the extracted core.
+The model beside the transistors. The model bench runs its own zero-IF transient of 200 LO cycles, the gain bench one of 400, both on the drawn cells' extractions.
 
 | Corner | Model gain (dB) | Channel gain, model bench (dB) | Channel gain, gain bench (dB) | Model error (dB) | Model P1dB (dBm) | Model IIP3 (dBm) | Model NF (dB) | NF, noise bench (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 28.96 | 28.90 | 28.91 | 0.07 | -18.4 | 1.0 | 9.5 | 9.2 |
-| ss_cold | 31.36 | 31.45 | 31.50 | 0.09 | -20.7 | -2.8 | 8.1 | 8.0 |
-| ss_hot | 26.07 | 26.14 | 26.14 | 0.07 | -16.2 | -1.8 | 11.6 | 11.5 |
-| ss_hot_rc | 29.30 | 29.27 | 29.38 | 0.02 | -17.9 | -1.0 | 11.1 | 10.9 |
-| ff_cold | 28.39 | 28.35 | 28.35 | 0.04 | -19.0 | -0.0 | 8.4 | 8.2 |
+| tt | 29.95 | 29.84 | 29.84 | 0.11 | -19.4 | 2.9 | 9.2 | 9.0 |
+| ss_cold | 32.22 | 32.27 | 32.32 | 0.06 | -21.6 | -1.0 | 7.8 | 7.8 |
+| ss_hot | 26.51 | 26.58 | 26.57 | 0.06 | -16.7 | 1.8 | 11.5 | 11.4 |
+| ss_hot_rc | 29.38 | 29.33 | 29.43 | 0.05 | -18.0 | 0.6 | 11.0 | 10.9 |
+| ff_cold | 29.71 | 29.62 | 29.61 | 0.09 | -20.4 | -2.3 | 8.1 | 8.0 |
 
 The drawn core alone:
 
@@ -148,63 +148,91 @@ Last run: `signoff run signoff/eupra_core.toml`, signoff 1.6c, verdict SIGNOFF P
 
 | Check | Item | Status | Result |
 |---|---|---|---|
+| lock | files | pass | 0 of 1 locked files are missing or changed |
 | drc | eupra_core | pass | no violation |
-| lvs | eupra_core | pass | 96 devices and 24 ports match |
-| pex | eupra_core | pass | 7082 fF and 0 resistors of wiring in build/signoff/eupra_core/netlists/eupra_core.spice |
-| spec | core_transresistance | pass | 2042.05 ohm (at least 1900, at most 2850) at ff_cold; 3 values from 2042 to 2681.7 |
+| lvs | eupra_core | pass | 102 devices and 24 ports match |
+| pex | eupra_core | pass | 9009 fF and 0 resistors of wiring in build/signoff/eupra_core/netlists/eupra_core.spice |
+| spec | core_transresistance | pass | 2035.07 ohm (at least 1900, at most 2850) at ff_cold; 3 values from 2035.1 to 2644.9 |
 | spec | corners | pass | tt, ss_cold, ff_cold |
-| faults | layout_missing_via | pass | caught by lvs:eupra_core: 55 nets in the layout, 54 in the schematic; in the layout, port fb_p lacks 1 cap_mim_m3_1 top plate, 1 res_high_po end; unmatched nets of the layout: net@(-27.5,418.73) (1 cap_mim_m3_1 top plate, 1 res_high_po end), net@(30,323.43) (1 cap_mim_m3_1 top plate, 1 res_high_po end), net@(-31,323.43) (1 cap_mim_m3_1 top plate, 1 res_high_po end) |
+| faults | layout_missing_via | pass | caught by lvs:eupra_core: res_high_po: 10 in the layout, 11 in the schematic (parallel ones as one); in the layout, port bbn lacks 1 res_high_po end; in the layout, port fb_p lacks 1 res_high_po end |
 
 | Row | Corner | Value | Unit | Source |
 |---|---|---|---|---|
-| core_transresistance | tt | 2432 | ohm | extracted core |
-| core_transresistance | ss_cold | 2682 | ohm | extracted core |
-| core_transresistance | ff_cold | 2042 | ohm | extracted core |
+| core_transresistance | tt | 2412 | ohm | extracted core |
+| core_transresistance | ss_cold | 2645 | ohm | extracted core |
+| core_transresistance | ff_cold | 2035 | ohm | extracted core |
+
+The drawn V-I stage alone:
+
+Last run: `signoff run signoff/eupra_vi.toml`, signoff 1.6c, verdict SIGNOFF PASS.
+
+| Check | Item | Status | Result |
+|---|---|---|---|
+| lock | files | pass | 0 of 1 locked files are missing or changed |
+| drc | eupra_vi | pass | no violation |
+| lvs | eupra_vi | pass | 15 devices and 8 ports match |
+| pex | eupra_vi | pass | 692.9 fF and 0 resistors of wiring in build/signoff/eupra_vi/netlists/eupra_vi.spice |
+| spec | vi_gm | pass | 25.1825 mS (at least 25) at tt; 3 values from 25.183 to 30.006 |
+| spec | vi_input_capacitance | pass | 252.906 fF (at least 165, at most 305) at ss_cold; 3 values from 235 to 252.91 |
+| spec | corners | pass | tt, ss_cold, ff_cold |
+
+| Row | Corner | Value | Unit | Source |
+|---|---|---|---|---|
+| vi_gm | tt | 25.18 | mS | extracted vi |
+| vi_gm | ss_cold | 29.26 | mS | extracted vi |
+| vi_gm | ff_cold | 30.01 | mS | extracted vi |
+| vi_input_capacitance | tt | 243.7 | fF | extracted vi |
+| vi_input_capacitance | ss_cold | 252.9 | fF | extracted vi |
+| vi_input_capacitance | ff_cold | 235 | fF | extracted vi |
 
 Minutes of one core that each bench's runs took in the same runs, from the run folders' file times:
 
 | Configuration | Bench | Minutes |
 |---|---|---|
-| eupra | gain | 11.0 |
-| eupra | offset_lo | 10.3 |
-| eupra | gain_one | 9.6 |
-| eupra | offset | 6.7 |
+| eupra | offset | 16.5 |
+| eupra | offset_lo | 16.1 |
+| eupra | gain | 6.7 |
+| eupra | gain_one | 5.7 |
 | eupra | model | 4.5 |
-| eupra | faults/ota_bias_mirror_finger_width | 3.0 |
-| eupra | noise | 2.4 |
-| eupra | linearity | 2.3 |
-| eupra | loop | 1.9 |
-| eupra | if5 | 1.3 |
-| eupra | startup | 0.5 |
+| eupra | linearity | 1.6 |
+| eupra | noise | 1.6 |
+| eupra | loop | 1.4 |
+| eupra | faults/ota_bias_mirror_finger_width | 1.3 |
+| eupra | if5 | 0.8 |
 | eupra | dacstep | 0.5 |
 | eupra | faults/dac_inject_gate_swap | 0.4 |
-| eupra | headroom | 0.3 |
+| eupra | startup | 0.4 |
+| eupra | headroom | 0.2 |
 | eupra | lostop | 0.2 |
+| eupra | ron | 0.1 |
 | eupra | s11 | 0.1 |
 | eupra | faults/bias_shift_resistor_decimal_slip | 0.1 |
-| eupra | ron | 0.1 |
 | eupra | vibias | 0.0 |
 | eupra | resnoise | 0.0 |
 | eupra | cells/eupra_core | 0.0 |
-| eupra_core | drc | 0.2 |
+| eupra | cells/eupra_vi | 0.0 |
+| eupra_core | drc | 0.3 |
 | eupra_core | faults/layout_missing_via | 0.1 |
 | eupra_core | core | 0.0 |
 | eupra_core | cells/eupra_core | 0.0 |
-| all | all | 55.4 |
+| eupra_vi | drc | 0.1 |
+| eupra_vi | vi_block | 0.0 |
+| eupra_vi | cells/eupra_vi | 0.0 |
+| all | all | 58.8 |
 
 <!-- end of results -->
 
-The run that made these tables was `.ci/run` on a fresh clone of commit 0ced194, with an empty
+The run that made these tables was `.ci/run` on a fresh clone of commit ebec5d4, with an empty
 HOME and the stock ngspice build that CI runs (FARM_NGSPICE=0), alone on a machine of 8 cores:
-10.2 minutes and 57.6 CPU minutes (user and system time of the whole run), within the budget of
+10.1 minutes and 53.2 CPU minutes (user and system time of the whole run), within the budget of
 150 CPU minutes and 30 minutes. The table above gives each bench's share. Every channel run
-simulates the core from its merged extraction (below), which cut the gain bench at tt from 585 s
-to 122 s of CPU with the same figures within 0.01 dB (doc/merged_extraction.rst). In that run the
-gain bench's three-copy zero-IF transient of 400 LO cycles took about 2.2 minutes a corner, the
-gain_one bench about 1 minute a sample, the LO-running offset bench about 0.35 minutes a sample
-and the model bench about 0.9 minutes a corner. Each run also spends about 7 s reading the kit's
-models. The transients of the switching channel, the startup, loop and lostop decks and the trim
-search use KLU, which gave the same figures within 0.0001 dB (if5 bench at tt) in 15 % less
+simulates the drawn cells from their merged extractions (below), which cut the gain bench at tt
+from 585 s to 122 s of CPU with the same figures within 0.01 dB when only the core was drawn
+(doc/merged_extraction.rst). In that run the gain bench's three-copy zero-IF transient of 400 LO
+cycles took about 1.3 minutes a corner, the gain_one bench about 0.6 minutes a sample, the
+LO-running offset bench about 0.5 minutes a sample and the model bench about 0.9 minutes a
+corner. Each run also spends about 7 s reading the kit's models. The transients of the switching
+channel, the startup, loop and lostop decks and the trim search use KLU, which gave the same figures within 0.0001 dB (if5 bench at tt) in 15 % less
 time, and the trim search starts each operating point with source stepping alone and measures
 each one once. The planted compression fault reruns only the linearity bench.
 
@@ -212,8 +240,9 @@ each one once. The planted compression fault reruns only the linearity bench.
 
 The drawn core, rendered by doc/layout_plot.py from the GDS that layout/core.py writes. It is
 249.4 by 301.6 um. The switches, coupling capacitors and the RF, mixer and LO pins lie along the
-bottom edge (a pin for each LO line on either side of the switches), the OTA's input pair on the axis in ABBA, BAAB and ABBA rows with the loads and the
-CMFB pair in cross-quads beside it, the input shunts over the centre, the other capacitors in the
+bottom edge, with a pin for each LO line on either side of the switches. The OTA's input pair
+sits on the axis in ABBA, BAAB and ABBA rows with the loads and the CMFB pair in cross-quads
+beside it, the input shunts over the centre, the other capacitors in the
 flanks, and every other pin on the top edge. vdd and vss reach both side edges on met5 straps.
 At every build the script prints the centroid offset and the distance between the halves of
 every matched set, and the LO lines' capacitance to bbp, bbn, mix_p and mix_n from the last
