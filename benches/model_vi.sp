@@ -8,6 +8,10 @@ xdrive rf_in lo_p lo_n if_p if_n ibias trim4 trim3 trim2 trim1 trim0 vdd
 + 0 0 0 vdd 0 0 0 0 eupra_drive
 xbias ibias vcm ib_vi ib_ota ib_dac vdd vss eupra_bias
 
+* no channel drives the if pins here, so they are held at dc to keep the matrix regular
+rif_p if_p 0 1meg
+rif_n if_n 0 1meg
+
 * gates about their own bias, drains held at vdd for the static curve and fed through chokes
 * for the output admittance
 vsweep sweep 0 dc 0 ac 0

@@ -678,3 +678,12 @@ the operating point failed on a singular matrix at if_n and ngspice fell back to
 operating point that had not settled. Fix: the deck ties the drive's IF pins to ground, and it
 then reads 183.49 uA and +0.032 %, as the channel deck does. The model bench's model_vi deck
 leaves the same pins open, and its logs at tt show the same fallback.
+
+Model's V-I deck with the IF pins open
+--------------------------------------
+
+benches/model_vi.sp instantiates the port drive for its bias reference, whose IF loads (1 pF to
+ground, 20 kohm between the pins) leave if_p and if_n with no dc path. Its logs showed a singular
+matrix at if_n and a fall back to a transient operating point at every corner. Fix: 1 Mohm from
+each IF pin to ground in that deck. The model bench then read the same figures at tt (cg_db
+29.951, agreement 0.11 dB) with no singular matrix.

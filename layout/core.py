@@ -102,8 +102,8 @@ class Drawing:
     def cuts(self, layer, x0, y0, x1, y1, size=0.2, space=0.2):
         nx = max(1, int((x1 - x0 + space + 1e-6) // (size + space)))
         ny = max(1, int((y1 - y0 + space + 1e-6) // (size + space)))
-        sx = (x0 + x1 - nx * size - (nx - 1) * space) / 2
-        sy = (y0 + y1 - ny * size - (ny - 1) * space) / 2
+        sx = snap((x0 + x1 - nx * size - (nx - 1) * space) / 2) / 1000
+        sy = snap((y0 + y1 - ny * size - (ny - 1) * space) / 2) / 1000
         for i in range(nx):
             for j in range(ny):
                 self.box(layer, sx + i * (size + space), sy + j * (size + space),
