@@ -623,3 +623,52 @@ The input shunts were drawn over the centre's rows with their vss plate joined b
 tracks below. Magic refused via2 under the MIM (capm.8) and met3 within 1.34 um of it (capm.11).
 Fix: the via2 cuts sit on a met3 ledge beside the capacitor, and the plate keeps 1.8 um from the
 bus.
+
+LO buffer power against the drawn wiring
+----------------------------------------
+
+lobuf was resized for the wiring that the trial inside the core extracted, lumped on its nets (lop
+and lon 70 fF each, the drive nets 41 fF, the middle nets 36 and 38 fF, the gated nets 14 fF, the
+LO pins 68 and 69 fF and the detector's nets), with the aim of edges of at most 57 ps at tt,
+ss_cold and ff_cold and at least 1.5 mW less than the 9.67 mW that lobuf takes at tt in the
+channel (its own supply in a one-copy transient with the gain bench's drive). The figures come
+from a scratch deck of lobuf alone, driven as the channel's port drive drives the LO pins and
+loaded by the four switches at 0.45 V (fast ngspice build). With the schematic's own estimates and
+the present core's lines in place of these loads, that deck reads 9.35 mW, 52.0 ps rising and
+54.9 ps falling at tt and 61.9 and 61.1 ps at ss_cold, about 3 ps slower at ss_cold than the
+extracted channel, and lop and lon cross at 0.71 V at tt and 0.30 V at ss_cold.
+
+With the present sizes and the drawn loads, lobuf draws 9.83 mW at tt with 63.5 ps rising and
+61.4 ps falling, and the gates cross at 0.13 V. At ss_cold and ss_hot neither gate leaves 0 V. At
+ss_cold the second stage's 4 um pull-up lifts middle_p only to 0.91 V, so drive_p never falls
+below 1.41 V.
+
+- Attempt 1, the present four stages resized one width at a time from a working point: input gates
+  of 12 um (pmos) and 7.6 um (each nmos), second stages of 15.4 and 10 um, drivers of 56.7 and
+  17.6 um and outputs of 110 and 24.6 um gave 47.1 and 52.1 ps at tt, 56.0 and 55.6 ps at ss_cold
+  and 38.0 ps at ff_cold, crossing at 0.61 V at tt and 0.30 V at ss_cold, for 13.29 mW at tt. The
+  channel then drew 23.56 mW at tt against 19.64 mW with the present lobuf (gain bench, extracted
+  core, lobuf schematic with the drawn loads as its wire estimates).
+- Attempt 2, three stages a phase with a NOR of the LO input and equal first, so that the second
+  stage and its wiring go (input pmos 22.7 um under a 40 um pmos held on by equal, input nmos
+  9.5 um, drivers of 48 and 22.5 um, outputs of 100 and 24 um): 48.3 and 53.3 ps at tt, 57.3 and
+  57.2 ps at ss_cold, crossing at 0.75 V at tt and 0.10 V at ss_cold, for 12.06 mW. The channel
+  drew 22.34 mW at tt.
+- Attempt 3, two stages a phase with the NAND straight into the output stage: 9.69 mW at tt, but
+  64.5 ps rising at ss_cold and the gates crossing at 1.35 V at tt and 1.48 V at ff_cold, where
+  they overlap. With the crossing brought down to 0.54 V (NAND of 90 and 24 um, outputs of 110 and
+  50 um) it took 11.87 mW at tt and still 60.2 ps at ss_cold, and the LO pins drew 1.79 mW from
+  the bench's sources against 0.35 mW.
+
+Cause: the output stage alone is above the aim. Driven by ideal gate edges of 10 ps, it needs a
+97 um pull-up and a 22 um pull-down for 56.8 and 54.4 ps at ss_cold, and then draws 6.09 mW at tt,
+against the 4.61 mW that the switch gates and the 70 fF lines take by themselves. Its gates take
+256 fC an edge and the drive wiring another 74 fC, which is 2.91 mW more at tt. These 9.0 mW come
+before any predriver, against the 8.2 mW aimed at. Sharing charge between lop and lon in a window
+with both output stages off does not lower it: with ideal timing and a transmission gate of 24 and
+24 um for 15 ps, the output stages drew 5.29 mW at tt but the sharing gates, toggling twice a
+cycle, and the output gates took 3.68 mW, 8.96 mW in all, and the rise at ss_cold grew to 72 ps.
+Fix: none in lobuf. It keeps its present sizes and stays outside the core, where it holds its
+edges with the present lines. Edges of 57 ps with the drawn wiring cost about 12 mW of lobuf at tt
+and put the channel above 22 mW, so lobuf can move into the core only with less charge on the LO
+lines or power recovered elsewhere in the channel.
