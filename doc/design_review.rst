@@ -549,6 +549,8 @@ layout/core.py and read from Magic's extraction of the second drawing at commit 
      - lobuf was drawn inside the core beside the switches and run on the extracted core. It
        missed its edges (65 ps at tt with its present sizes, no full swing at ss_cold) and, with
        its input and middle stages doubled, reached 56 and 62 ps at tt and 71 ps at ss_cold at
-       21.3 mW of supply power, against 20 (design failures, LO buffer inside the core). The core
-       keeps lop and lon as pins until lobuf is redesigned.
+       21.3 mW of supply power, against 20 (design failures, LO buffer inside the core). Three
+       resizes against the drawn wiring held 57 ps only at 12 to 13.3 mW of lobuf, because the
+       output stage alone needs about 9 mW (design failures, LO buffer power against the drawn
+       wiring). The core keeps lop and lon as pins.
      - listed in signoff/pending as lobuf_drawn, with these figures.
