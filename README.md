@@ -51,12 +51,12 @@ with a Q of 10.
 ## Results
 
 The figures below come from the last `.ci/run` on a fresh clone: `signoff run
-signoff/eupra.toml`, which simulates the channel with the drawn core extracted (capacitance
-only) and the rest as schematic at the five corners of the locked limits, and `signoff run
-signoff/eupra_core.toml` on the core alone. The source column says which netlist made each
-figure. 'extracted core' marks a channel run with the core's extracted netlist and the other
-blocks (balun, V-I stage, load, lobuf, bias) as schematic, as the run's netlists folder shows,
-and 'extracted core and vi' a run that also takes the V-I stage from its extraction.
+signoff/eupra.toml`, which simulates the channel with the drawn core and V-I stage extracted
+(capacitance only) and the rest as schematic at the five corners of the locked limits, and
+`signoff run` of signoff/eupra_core.toml and signoff/eupra_vi.toml on those cells alone. The
+source column says which netlist made each figure. 'extracted core and vi' marks a channel run
+with the extracted netlists of the core and the V-I stage and the other blocks (balun, load,
+lobuf, bias) as schematic, as the run's netlists folder shows.
 signoff prints such a figure as 'on the schematic', which is right for a bench that holds
 schematic cells, and its note names them. The rows p1db, iip3_stretch, model_agreement and
 model_tcr come from the Python model, built on block runs of the same netlists at the same
