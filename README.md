@@ -88,8 +88,8 @@ Last run: `signoff run signoff/eupra.toml`, signoff 1.6c, verdict SIGNOFF PASS.
 | startup | at most 10 | us | 1.004 | 1.421 | 0.913 | 1.162 | 0.9204 | extracted core and vi | met |
 | supply_power | at most 20 | mW | 19.4 |  |  |  |  | extracted core and vi | met |
 | p1db | at least -30 | dBm | -19.41 | -21.63 | -16.72 | -18.03 | -20.38 | model on blocks of the extracted core and vi | met |
-| iip3_stretch | at least -20 | dBm | 2.866 | -0.97 | 1.821 | 0.56 | -2.299 | model on blocks of the extracted core and vi | stretch, measured |
-| model_agreement | at most 1 | dB | 0.11 | 0.055 | 0.063 | 0.049 | 0.091 | model on blocks of the extracted core and vi | met |
+| iip3_stretch | at least -20 | dBm | 2.866 | -0.97 | 1.822 | 0.56 | -2.299 | model on blocks of the extracted core and vi | stretch, measured |
+| model_agreement | at most 1 | dB | 0.11 | 0.055 | 0.064 | 0.049 | 0.091 | model on blocks of the extracted core and vi | met |
 | switch_ron | at most 25 | ohm | 11.55 | 17.66 | 22.64 | 23.48 | 5.424 | extracted core and vi | met |
 | zbb | at least 500 | ohm | 989.2 | 743.4 | 894 | 740.7 | 1162 | extracted core and vi | met |
 | startup_cm_final | at least 0.4, at most 0.5 | V | 0.4446 | 0.4502 | 0.4506 | 0.4533 | 0.438 | extracted core and vi | met |
@@ -189,24 +189,24 @@ Minutes of one core that each bench's runs took in the same runs, from the run f
 
 | Configuration | Bench | Minutes |
 |---|---|---|
-| eupra | offset | 16.5 |
-| eupra | offset_lo | 16.1 |
+| eupra | offset | 13.3 |
+| eupra | offset_lo | 12.8 |
 | eupra | gain | 6.7 |
 | eupra | gain_one | 5.7 |
-| eupra | model | 4.5 |
-| eupra | linearity | 1.6 |
-| eupra | noise | 1.6 |
-| eupra | loop | 1.4 |
-| eupra | faults/ota_bias_mirror_finger_width | 1.3 |
+| eupra | model | 2.9 |
+| eupra | noise | 1.5 |
+| eupra | loop | 1.3 |
+| eupra | faults/ota_bias_mirror_finger_width | 1.1 |
+| eupra | linearity | 1.0 |
 | eupra | if5 | 0.8 |
-| eupra | dacstep | 0.5 |
 | eupra | faults/dac_inject_gate_swap | 0.4 |
+| eupra | dacstep | 0.4 |
 | eupra | startup | 0.4 |
 | eupra | headroom | 0.2 |
-| eupra | lostop | 0.2 |
+| eupra | lostop | 0.1 |
+| eupra | faults/bias_shift_resistor_decimal_slip | 0.1 |
 | eupra | ron | 0.1 |
 | eupra | s11 | 0.1 |
-| eupra | faults/bias_shift_resistor_decimal_slip | 0.1 |
 | eupra | vibias | 0.0 |
 | eupra | resnoise | 0.0 |
 | eupra | cells/eupra_core | 0.0 |
@@ -218,23 +218,23 @@ Minutes of one core that each bench's runs took in the same runs, from the run f
 | eupra_vi | drc | 0.1 |
 | eupra_vi | vi_block | 0.0 |
 | eupra_vi | cells/eupra_vi | 0.0 |
-| all | all | 58.8 |
+| all | all | 49.3 |
 
 <!-- end of results -->
 
-The run that made these tables was `.ci/run` on a fresh clone of commit ebec5d4, with an empty
+The run that made these tables was `.ci/run` on a fresh clone of commit f150201, with an empty
 HOME and the stock ngspice build that CI runs (FARM_NGSPICE=0), alone on a machine of 8 cores:
-10.1 minutes and 53.2 CPU minutes (user and system time of the whole run), within the budget of
+8.9 minutes and 52.0 CPU minutes (user and system time of the whole run), within the budget of
 150 CPU minutes and 30 minutes. The table above gives each bench's share. Every channel run
 simulates the drawn cells from their merged extractions (below), which cut the gain bench at tt
 from 585 s to 122 s of CPU with the same figures within 0.01 dB when only the core was drawn
 (doc/merged_extraction.rst). In that run the gain bench's three-copy zero-IF transient of 400 LO
 cycles took about 1.3 minutes a corner, the gain_one bench about 0.6 minutes a sample, the
-LO-running offset bench about 0.5 minutes a sample and the model bench about 0.9 minutes a
+LO-running offset bench about 0.4 minutes a sample and the model bench about 0.6 minutes a
 corner. Each run also spends about 7 s reading the kit's models. The transients of the switching
-channel, the startup, loop and lostop decks and the trim search use KLU, which gave the same figures within 0.0001 dB (if5 bench at tt) in 15 % less
-time, and the trim search starts each operating point with source stepping alone and measures
-each one once. The planted compression fault reruns only the linearity bench.
+channel, the startup, loop and lostop decks and the trim search use KLU, which gave the same
+figures within 0.0001 dB (if5 bench at tt) in 15 % less time, and the trim search starts each
+operating point with source stepping alone and measures each one once. The planted compression fault reruns only the linearity bench.
 
 ![eupra_core layout](doc/eupra_core_layout.png)
 
