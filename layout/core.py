@@ -136,7 +136,6 @@ class Item:
         self.shapes = []
         self.stubs = []
         self.parts = []
-        self.ring_down = False
 
     def add(self, layer, x0, y0, x1, y1):
         self.shapes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -284,6 +283,15 @@ def resistor(w, l, first, second, name=None):
     return item
 
 
+def plate_vias(x0, y0, w, l):
+    """via3 cuts joining a capacitor's capm to its met4 plate, every 2 um."""
+    nx = int((w - 0.48) // 2.0) + 1
+    ny = int((l - 0.48) // 2.0) + 1
+    sx = x0 + (w - (nx - 1) * 2.0 - 0.2) / 2
+    sy = y0 + (l - (ny - 1) * 2.0 - 0.2) / 2
+    return [(sx + i * 2.0, sy + j * 2.0, sx + i * 2.0 + 0.2, sy + j * 2.0 + 0.2) for i in range(nx) for j in range(ny)]
+
+
 def mim(w, l, top, bottom, name=None):
     """cap_mim_m3_1; the met3 plate rises at the left, the met4 plate comes down to met3 at the right."""
     x0 = 0.3
@@ -291,13 +299,8 @@ def mim(w, l, top, bottom, name=None):
     item.add("capm", x0, 0, x0 + w, l)
     item.add("met3", x0 - 0.2, -0.2, x0 + w + 0.2, l + 0.2)
     item.add("met4", x0, 0, x0 + w, l)
-    nx = int((w - 0.48) // 2.0) + 1
-    ny = int((l - 0.48) // 2.0) + 1
-    sx = x0 + (w - (nx - 1) * 2.0 - 0.2) / 2
-    sy = (l - (ny - 1) * 2.0 - 0.2) / 2
-    for i in range(nx):
-        for j in range(ny):
-            item.add("via3", sx + i * 2.0, sy + j * 2.0, sx + i * 2.0 + 0.2, sy + j * 2.0 + 0.2)
+    for cut in plate_vias(x0, 0, w, l):
+        item.add("via3", *cut)
 
     # top plate down to a met3 pad 1.6 um clear of the bottom plate
     tab = x0 + w - 1.2
@@ -384,10 +387,9 @@ class Row:
     Shapes and stubs are kept relative to the row's base until the row is stacked.
     """
 
-    def __init__(self, left, right, flip=False, ring_down=False, at=None):
+    def __init__(self, left, right, flip=False, ring_down=False):
         self.halves = (list(left), list(right))
         self.flip, self.ring_down = flip, ring_down
-        self.at = at or {}
         self.shapes, self.stubs, self.parts = [], [], []
         self.height = 0.0
 
@@ -400,9 +402,7 @@ class Row:
                 return axis + sign * u
 
             u = start
-            for number, island in enumerate(islands):
-                if number in self.at:
-                    u = max(u, start + self.at[number])
+            for island in islands:
                 width = island_width(island)
                 for k0, k1 in keepout:
                     if u < k1 and u + width > k0:
@@ -519,10 +519,6 @@ class Core:
         return strip(kind, lvt, dev["w"] / nf, dev["l"], segments, bulk, dummy=source if dummy else None,
                      names=names)
 
-    def dummy(self, name):
-        dev, drain, gate, source, bulk, kind, lvt = self.device(name)
-        return strip(kind, lvt, dev["w"] / int(dev.get("nf", 1)), dev["l"], [(bulk, bulk, bulk, 1)], bulk)
-
     def resistor(self, name):
         dev = self.devices[name]
         self.used[name] = 1
@@ -562,13 +558,8 @@ class Core:
             la, lb = sorted((sign * (u1 - w - 0.2), sign * (u1 - w - 1.6)))
             d.box("met3", la, y0 - 0.2, lb, y0 + l + 0.2)
             d.box("met4", xa, y0, xb, y0 + l)
-            nx = int((w - 0.48) // 2.0) + 1
-            ny = int((l - 0.48) // 2.0) + 1
-            sx = xa + (w - (nx - 1) * 2.0 - 0.2) / 2
-            sy = y0 + (l - (ny - 1) * 2.0 - 0.2) / 2
-            for i in range(nx):
-                for j in range(ny):
-                    d.box("via3", sx + i * 2.0, sy + j * 2.0, sx + i * 2.0 + 0.2, sy + j * 2.0 + 0.2)
+            for cut in plate_vias(xa, y0, w, l):
+                d.box("via3", *cut)
             self.parts.append((name, xa, y0, xb, y0 + l))
 
             # plate on met3 to every track of its net below it
@@ -614,20 +605,18 @@ class Core:
             for row in region.rows:
                 row.place(0.0, 0.0)
         centre = max(max(abs(x) for x in row.extent()) for row in self.regions["centre"].rows)
-        if os.environ.get("CORE_ROWS"):
-            for name, region in self.regions.items():
-                for k, row in enumerate(region.rows):
-                    print(name, k, [round(x, 1) for x in row.extent()], round(row.height, 1))
 
         # spines: a net in two channels or more, or a pin on the top edge
+        channels = {name: self.channels(name) for name in self.regions}
+        overlay_sides = {(overlay[3], overlay[5]) for overlay in self.overlays}
         pieces = {}
         for name in self.regions:
-            for k, stubs in enumerate(self.channels(name)):
+            for k, stubs in enumerate(channels[name]):
                 for net in {s.net for s in stubs}:
                     pieces.setdefault(net, []).append((name, k))
         sides = {}
         for net, where in pieces.items():
-            if len(where) < 2 and net not in top_ports and net not in [o[3] for o in self.overlays]:
+            if len(where) < 2 and net not in top_ports and net not in {top for top, _ in overlay_sides}:
                 continue
             regions = {name for name, _ in where}
             side = set()
@@ -637,13 +626,11 @@ class Core:
                 side.add("right")
             if net in POWER:
                 side = {"left", "right"}
-            for name, w, l, top, bottom, where, row in self.overlays:
-                if net == top:
-                    side.add(where)
+            side |= {where for top, where in overlay_sides if top == net}
             if not side:
                 side = {name for name in ("left", "right") if net in bus_order[name]}
             if not side:
-                xs = [s.x for name in ("band", "centre") for stubs in self.channels(name) for s in stubs
+                xs = [s.x for name in ("band", "centre") for stubs in channels[name] for s in stubs
                       if s.net == net]
                 side = {"left" if sum(xs) / len(xs) < 0 else "right"}
             if len(side) == 2 and not regions & {"band", "centre"}:
@@ -661,12 +648,12 @@ class Core:
             where = pieces[net]
             if net in POWER or net in top_ports or any(name not in ("band", "centre") for name, _ in where):
                 continue
-            if any(o[3] == net for o in self.overlays):
+            if any(top == net for top, _ in overlay_sides):
                 continue
             index = sorted(order.index(w) for w in where)
             low, high = index[0], index[-1]
             crossed = [r for r in rows[max(low - 1, 0):high] if r is not None]
-            xs = [s.x for key in where for s in self.channels(key[0])[key[1]] if s.net == net]
+            xs = [s.x for key in where for s in channels[key[0]][key[1]] if s.net == net]
             mean = sum(xs) / len(xs)
             best = None
             for step in range(int(2 * limit / 0.5)):
@@ -699,7 +686,7 @@ class Core:
         bus = (centre + BUS_MARGIN, centre + BUS_MARGIN + width)
         for key in spines:
             spines[key] = (-1 if key[1] == "left" else 1) * (bus[0] + spines[key])
-        self.spines, self.sides, self.bus = spines, sides, bus
+        self.spines, self.bus = spines, bus
 
         # final places: the band keeps out of the buses, the flanks start beyond them
         flank = bus[1] + BUS_MARGIN
@@ -726,7 +713,6 @@ class Core:
                 w = spine_width(net)
                 d.box("met4", x - w / 2, 0.5, x + w / 2, self.top - 0.5)
                 d.cuts("via3", x - w / 2 + 0.1, 0.6, x + w / 2 - 0.1, self.top - 0.6, 0.2, 1.0)
-        pitch = 2 * MESH_PITCH
         count = int((self.top - 4.0) // MESH_PITCH)
         for k in range(count):
             net = POWER[k % 2]
@@ -739,7 +725,6 @@ class Core:
                            y + MESH_STRAP / 2 - 0.4, 0.8, 0.8)
             d.label("met5", net, x0 + 1.0, y)
             d.label("met5", net, x1 - 1.0, y)
-        self.straps = count
 
     def span(self, net, stubs, region):
         ends = [(s.x, s.width) for s in stubs if s.net == net]

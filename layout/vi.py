@@ -27,14 +27,7 @@ STACK = ["li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4"]
 def cuts(d, layer, x0, y0, x1, y1):
     """An array of cuts centred in the box, on the 5 nm grid."""
     size, space, _ = CUTS[layer]
-    nx = max(1, int((x1 - x0 + space + 1e-6) // (size + space)))
-    ny = max(1, int((y1 - y0 + space + 1e-6) // (size + space)))
-    sx = round((x0 + x1 - nx * size - (nx - 1) * space) / 2 * 200) / 200
-    sy = round((y0 + y1 - ny * size - (ny - 1) * space) / 2 * 200) / 200
-    for i in range(nx):
-        for j in range(ny):
-            x, y = sx + i * (size + space), sy + j * (size + space)
-            d.box(layer, x, y, x + size, y + size)
+    d.cuts(layer, x0, y0, x1, y1, size, space)
 
 
 def stack(d, x0, y0, x1, y1, bottom, top):
