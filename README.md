@@ -56,13 +56,15 @@ signoff/eupra.toml`, which simulates the channel with the drawn core and V-I sta
 `signoff run` of signoff/eupra_core.toml and signoff/eupra_vi.toml on those cells alone. The
 source column says which netlist made each figure. 'extracted core and vi' marks a channel run
 with the extracted netlists of the core and the V-I stage and the other blocks (balun, load,
-lobuf, bias) as schematic, as the run's netlists folder shows.
-signoff prints such a figure as 'on the schematic', which is right for a bench that holds
-schematic cells, and its note names them. The rows p1db, iip3_stretch, model_agreement and
-model_tcr come from the Python model, built on block runs of the same netlists at the same
-corner. The noise figure is an estimate from .noise. The locked row noise_figure holds nf_db,
-the estimate that the Eupra specification, Rows, defines (the V-I stage at 2.45 GHz, the held
-mixer and OTA at the IF). The reported row noise_figure_folded holds nf_folded_db, which adds the
+lobuf, bias) as schematic, as the run's netlists folder shows. signoff prints such a figure as
+'on the schematic', which is right for a bench that holds schematic cells, and its note names
+them. The rows p1db, iip3_stretch, model_agreement and model_tcr come from the Python model,
+built on block runs of the same netlists at the same corner. if_bandwidth is the -3 dB frequency
+of an .ac with the mixer held. With the LO running, the switching mixer's baseband impedance
+lowers it, as the model's LO-running curves in the datasheet's Conversion gain against IF show.
+The noise figure is an estimate from .noise. The locked row noise_figure holds nf_db, the
+estimate that the Eupra specification, Rows, defines (the V-I stage at 2.45 GHz, the held mixer
+and OTA at the IF). The reported row noise_figure_folded holds nf_folded_db, which adds the
 front end's noise folded from 3 f_LO and 5 f_LO by the square-wave LO, weighted 1/9 and 1/25.
 Rows named in signoff/pending are not met yet, or not built. The crossing rows run on ff_cold
 moved to 125 C and 1.62 V, and their figures stand in the ff_cold column. output_cm_supply and
@@ -327,9 +329,11 @@ network on the secondary), its share against the switches' 2 R_on, 2/pi for the 
 transresistance and the share of the baseband current that reaches it. The model bench prints
 each term in dB. Compression and IIP3 come
 from the V-I static curve's describing function and cubic term and from the TIA's describing
-gain measured with an IF tone, the IF response
+gain measured with an IF tone and the mixer held, the IF response
 from R_f, C_f, the capacitance across the OTA inputs and the OTA's gain-bandwidth with the
-switching mixer's baseband impedance as the source.
+switching mixer's baseband impedance as the source. The linearity bench's IIP3 is this model
+estimate. It has not been compared with a two-tone run of the channel and is not the channel's
+measured IIP3.
 
 The noise figure has no periodic noise analysis behind it: ngspice has none, and its devices
 are silent in a transient, so the figure is an estimate from .noise and says so. Extracted
