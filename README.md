@@ -191,48 +191,48 @@ Minutes of one core that each bench's runs took in the same runs, from the run f
 
 | Configuration | Bench | Minutes |
 |---|---|---|
-| eupra | offset | 13.0 |
-| eupra | offset_lo | 12.5 |
-| eupra | gain | 7.2 |
-| eupra | gain_one | 5.5 |
-| eupra | model | 2.8 |
-| eupra | noise | 1.8 |
-| eupra | loop | 1.4 |
-| eupra | linearity | 1.0 |
+| eupra | offset | 17.2 |
+| eupra | offset_lo | 15.6 |
+| eupra | gain | 9.7 |
+| eupra | gain_one | 6.0 |
+| eupra | model | 4.1 |
+| eupra | loop | 1.8 |
+| eupra | noise | 1.7 |
+| eupra | linearity | 1.4 |
 | eupra | faults/ota_bias_mirror_finger_width | 1.0 |
-| eupra | if5 | 0.8 |
-| eupra | dacstep | 0.4 |
-| eupra | startup | 0.4 |
+| eupra | if5 | 1.0 |
+| eupra | startup | 0.6 |
+| eupra | dacstep | 0.5 |
 | eupra | faults/dac_inject_gate_swap | 0.4 |
-| eupra | headroom | 0.2 |
-| eupra | lostop | 0.1 |
-| eupra | s11 | 0.1 |
+| eupra | headroom | 0.3 |
+| eupra | lostop | 0.2 |
 | eupra | ron | 0.1 |
+| eupra | s11 | 0.1 |
 | eupra | faults/bias_shift_resistor_decimal_slip | 0.1 |
 | eupra | vibias | 0.0 |
 | eupra | resnoise | 0.0 |
 | eupra | cells/eupra_core | 0.0 |
 | eupra | cells/eupra_vi | 0.0 |
-| eupra_core | drc | 0.2 |
-| eupra_core | faults/layout_missing_via | 0.1 |
+| eupra_core | drc | 0.3 |
+| eupra_core | faults/layout_missing_via | 0.2 |
 | eupra_core | core | 0.0 |
 | eupra_core | cells/eupra_core | 0.0 |
 | eupra_vi | drc | 0.1 |
 | eupra_vi | vi_block | 0.0 |
 | eupra_vi | cells/eupra_vi | 0.0 |
-| all | all | 49.3 |
+| all | all | 62.4 |
 
 <!-- end of results -->
 
-The run that made these tables was `.ci/run` on a fresh clone of commit c6c0e92, with an empty
+The run that made these tables was `.ci/run` on a fresh clone of commit 62117db, with an empty
 HOME and the stock ngspice build that CI runs (FARM_NGSPICE=0), alone on a machine of 8 cores:
-8.7 minutes and 51.9 CPU minutes (user and system time of the whole run), within the budget of
+10.9 minutes and 65.4 CPU minutes (user and system time of the whole run), within the budget of
 150 CPU minutes and 30 minutes. The table above gives each bench's share. Every channel run
 simulates the drawn cells from their merged extractions (below), which cut the gain bench at tt
 from 585 s to 122 s of CPU with the same figures within 0.01 dB when only the core was drawn
 (doc/merged_extraction.rst). In that run the gain bench's three-copy zero-IF transient of 400 LO
-cycles took about 1.4 minutes a corner, the gain_one bench about 0.6 minutes a sample, the
-LO-running offset bench about 0.4 minutes a sample and the model bench about 0.6 minutes a
+cycles took about 1.9 minutes a corner, the gain_one bench about 0.6 minutes a sample, the
+LO-running offset bench about 0.5 minutes a sample and the model bench about 0.8 minutes a
 corner. Each run also spends about 7 s reading the kit's models. The transients of the switching
 channel, the startup, loop and lostop decks and the trim search use KLU, which gave the same
 figures within 0.0001 dB (if5 bench at tt) in 15 % less time, and the trim search starts each
